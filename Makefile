@@ -1,0 +1,48 @@
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CELLS := pump_core clock_driver comparator divider park_switch
+CONFIG := signoff/medboost.toml
+
+.PHONY: all netlist synth check test sim clean
+
+all: netlist synth
+
+# leaf schematics
+netlist: $(CELLS:%=build/spice/%.spice)
+
+build/spice/%.spice: xschem/%.sch
+	@mkdir -p build/spice $(HOME)/.xschem
+	cd xschem && PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory' -o $(CURDIR)/build/spice $*.sch > /dev/null
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
+
+# controller
+KIT_CELLS := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+synth: build/spice/medboost_ctrl.spice
+
+build/synth/medboost_ctrl.json: rtl/medboost_ctrl.sv scripts/synth.tcl
+	@mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c scripts/synth.tcl
+
+build/spice/medboost_ctrl.spice: build/synth/medboost_ctrl.json scripts/cells_to_spice.py
+	@mkdir -p build/spice
+	$(PYTHON) scripts/cells_to_spice.py $< medboost_ctrl $(KIT_CELLS) $@
+
+# tests and sign-off
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: all test
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	$(PYTHON) scripts/cpu_times.py build/signoff

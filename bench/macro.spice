@@ -1,0 +1,19 @@
+* drivers and load around the macro; the deck supplies vdd, vdrive, pd_source and xdut
+.include ../spice/medboost.spice
+
+* clock through a kit buffer on its own supply
+vclk clk_source 0 pulse(0 {vdd} 20n 200p 200p 24.8n 50n)
+xclkbuf clk clk_source vdrive 0 sg13g2_buf_4
+xpdbuf pd pd_source vdrive 0 sg13g2_buf_4
+
+* reference through its source impedance
+vref vref_source 0 0.6
+rref vref_source vref 10k
+
+* load: 20 pF mim and the current sink
+xload vout 0 cap_cmim w=115.47e-6 l=115.47e-6 m=1
+iload vout 0 {iload}
+xreadyload ready_b ready vdrive 0 sg13g2_inv_1
+
+* the operating point diverges unless the phases start from their reset state
+.nodeset v(xdut.p1)=0 v(xdut.p2)={vdd}

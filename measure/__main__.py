@@ -1,0 +1,134 @@
+"""Figures of medboost's whole-macro benches, printed as 'name = value' for signoff.
+
+Run from a bench's post step: python3 -m measure BENCH [options]. The waveform file is read
+from $SIGNOFF_DIR unless --file names another.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import figures, liberty, netlist, stress
+from .waveform import MeasureError, read_wrdata
+
+BAND = (2.15, 2.65)
+# Liberty files by process. No file is at 85 C, so the hot one near 1.32 V bounds fast_hot.
+LIBERTY = {"tt": ["typ_1p20V_25C"], "ss": ["slow_1p08V_125C"], "ff": ["fast_1p32V_m40C", "slow_1p35V_125C"]}
+HALF_PERIOD = 25e-9
+
+
+def _vdd(arguments):
+    if arguments.vdd is not None:
+        return arguments.vdd
+    if "SIGNOFF_VDD" not in os.environ:
+        raise MeasureError("no supply voltage: give --vdd or run under signoff (SIGNOFF_VDD)")
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def _packets(waves, vdd):
+    """Phase transitions: each moves one packet."""
+    return figures.edges(waves.time, waves["v(xdut.p1)"], vdd / 2)
+
+
+def wakeup(arguments, waves):
+    vdd, t, vout = _vdd(arguments), waves.time, waves["v(vout)"]
+    settled = figures.settle_time(t, vout, *BAND, arguments.release)
+    if settled is None:
+        print(f"note: vout is outside {BAND[0]} to {BAND[1]} V at the end of the run")
+        settled = t[-1] - arguments.release
+        print("note: t_wake_us is the run's length after release, a lower bound")
+    print(f"t_wake_us = {settled * 1e6:.4f}")
+    ready = figures.rising_crossing(t, waves["v(ready)"], vdd / 2, after=arguments.release)
+    if ready is None:
+        raise MeasureError("ready never rises after release")
+    print(f"t_ready_us = {(ready - arguments.release) * 1e6:.4f}")
+    print(f"vout_ready_v = {figures.average(t, vout, ready + 1e-6, ready + 2e-6):.4f}")
+    print(f"ripple_mv = {figures.peak_to_peak(t, vout, ready + 1e-6, t[-1]) * 1e3:.2f}")
+    print(f"vout_peak_v = {vout[t >= arguments.release].max():.4f}")
+
+
+def regulation(arguments, waves):
+    t, vout = waves.time, waves["v(vout)"]
+    means = figures.window_averages(t, vout, arguments.start, t[-1], 1e-6)
+    print(f"vavg_v = {figures.average(t, vout, arguments.start, t[-1]):.4f}")
+    print(f"vavg_min_v = {means.min():.4f}")
+    print(f"vavg_max_v = {means.max():.4f}")
+    print(f"ripple_mv = {figures.peak_to_peak(t, vout, arguments.start, t[-1]) * 1e3:.2f}")
+    packets = _packets(waves, _vdd(arguments))
+    bursts = figures.burst_lengths(packets[packets >= arguments.start], HALF_PERIOD)
+    print(f"packets = {sum(bursts)}")
+    if bursts:
+        print(f"burst_max = {max(bursts)}")
+
+
+def supply(arguments, waves):
+    """Average currents and efficiency over whole skip periods."""
+    vdd, t = _vdd(arguments), waves.time
+    span = figures.whole_periods(_packets(waves, vdd), HALF_PERIOD, arguments.start, t[-1])
+    if span is None:
+        raise MeasureError("fewer than two skip periods after the start; run longer")
+    start, stop = span
+    print(f"window_us = {(stop - start) * 1e6:.4f}")
+    ivdd = -figures.average(t, waves["i(vdd)"], start, stop)
+    print(f"ivdd_ua = {ivdd * 1e6:.4f}")
+    for name in arguments.shares:
+        print(f"i_{name}_ua = {figures.average(t, waves[f'i(v{name})'], start, stop) * 1e6:.4f}")
+    if arguments.iload:
+        pout = figures.average(t, waves["v(vout)"], start, stop) * arguments.iload
+        print(f"eta_pct = {100 * pout / (vdd * ivdd):.3f}")
+
+
+def stress_figure(arguments, waves):
+    devices = netlist.flatten(*netlist.read(arguments.netlist))
+    volts, device, pair, when = stress.worst_pair(devices, waves)
+    print(f"note: {len(devices)} devices; worst {device} {pair} at {when * 1e6:.4f} us")
+    print(f"vmax_v = {volts:.4f}")
+
+
+def powerdown(arguments, waves):
+    """VDD current and the parked output over the last part of the run, plus the controller's Liberty leakage."""
+    t = waves.time
+    start = arguments.start if arguments.start else t[-1] - 0.2e-6
+    transistors = -figures.average(t, waves["i(vdd)"], start, t[-1])
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
+    if process not in LIBERTY:
+        raise MeasureError(f"no Liberty file is named for process {process}")
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+    counts = liberty.cell_counts(arguments.cells)
+    leak = max(liberty.leakage_amps(kit / f"sg13g2_stdcell_{name}.lib", counts) for name in LIBERTY[process])
+    print(f"ivdd_transistors_ua = {transistors * 1e6:.5f}")
+    print(f"ileak_liberty_ua = {leak * 1e6:.5f}")
+    print(f"ivdd_ua = {(transistors + leak) * 1e6:.5f}")
+    park = figures.average(t, waves["v(vout)"] - waves["v(vdd)"], start, t[-1])
+    print(f"vpark_mv = {abs(park) * 1e3:.3f}")
+
+
+COMMANDS = {"powerdown": powerdown, "wakeup": wakeup, "regulation": regulation, "supply": supply, "stress": stress_figure}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure")
+    parser.add_argument("bench", choices=sorted(COMMANDS))
+    parser.add_argument("--file", help="waveform file (default: $SIGNOFF_DIR/BENCH.txt)")
+    parser.add_argument("--until", type=float, help="time that the run must reach")
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--release", type=float, default=0.5e-6, help="PD release time")
+    parser.add_argument("--start", type=float, default=0.0, help="start of the measured window")
+    parser.add_argument("--iload", type=float, default=0.0, help="load current for the efficiency")
+    parser.add_argument("--shares", nargs="*", default=[], help="blocks with their own supply probe vNAME")
+    parser.add_argument("--netlist", nargs="*", default=[], help="SPICE files of the whole deck, for stress")
+    parser.add_argument("--cells", default="build/spice/medboost_ctrl.spice", help="the controller's kit-cell netlist")
+    arguments = parser.parse_args(argv)
+    path = Path(arguments.file) if arguments.file else Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{arguments.bench}.txt"
+    try:
+        waves = read_wrdata(path, until=arguments.until)
+        COMMANDS[arguments.bench](arguments, waves)
+    except MeasureError as error:
+        print(f"measure {arguments.bench}: Error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

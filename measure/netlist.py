@@ -1,0 +1,98 @@
+"""A flat list of the kit devices in a SPICE deck, with their terminals' node names as ngspice gives them."""
+
+import dataclasses
+import re
+from pathlib import Path
+
+from .waveform import MeasureError
+
+# kit devices and the names of their terminals, in netlist order
+DEVICES = {
+    "sg13_lv_nmos": "d g s b", "sg13_lv_pmos": "d g s b", "sg13_hv_nmos": "d g s b", "sg13_hv_pmos": "d g s b",
+    "cap_cmim": "plus minus", "cap_rfcmim": "plus minus bulk", "rhigh": "plus minus body", "rppd": "plus minus body",
+    "rsil": "plus minus body", "isolbox": "pwell nwell substrate",
+}
+GROUNDS = {"0", "gnd", "vss!", "gnd!", "sub!"}
+
+
+@dataclasses.dataclass
+class Device:
+    name: str
+    model: str
+    nodes: dict
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = re.sub(r"\s\$\s.*$|;.*$", "", raw).rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def read(paths):
+    """The subcircuits and the top-level lines of the files, in order."""
+    subcircuits, top, inside, control = {}, [], None, False
+    for path in paths:
+        for line in _logical_lines(Path(path).read_text(errors="replace")):
+            word = line.split()[0].lower()
+            if word == ".control":
+                control = True
+            elif word == ".endc":
+                control = False
+            elif control:
+                continue
+            elif word == ".subckt":
+                words = line.split()
+                inside = words[1].lower()
+                subcircuits[inside] = ([w.lower() for w in words[2:] if "=" not in w and w.lower() != "params:"], [])
+            elif word == ".ends":
+                inside = None
+            elif inside is not None:
+                subcircuits[inside][1].append(line)
+            elif not word.startswith("."):
+                top.append(line)
+    return subcircuits, top
+
+
+def flatten(subcircuits, top):
+    """Every kit device under the top level, named by its instance path."""
+    found = []
+
+    def visit(lines, prefix, mapping, depth):
+        if depth > 20:
+            raise MeasureError("the netlist nests subcircuits more than 20 deep")
+        for line in lines:
+            words = [w for w in re.split(r"\s+", re.sub(r"\s*=\s*", "=", line)) if w]
+            if words[0][0].lower() != "x":
+                continue
+            plain = [w.lower() for w in words[1:] if "=" not in w and w.lower() != "params:"]
+            model, nodes = plain[-1], plain[:-1]
+            name = prefix + words[0].lower()
+
+            def node(net):
+                if net in GROUNDS:
+                    return "0"
+                return mapping.get(net, (prefix + net) if prefix else net)
+
+            nodes = [node(net) for net in nodes]
+            if model in DEVICES:
+                terminals = DEVICES[model].split()
+                if len(nodes) != len(terminals):
+                    raise MeasureError(f"{name}: a {model} with {len(nodes)} nodes, where it has {len(terminals)}")
+                found.append(Device(name, model, dict(zip(terminals, nodes))))
+            elif model in subcircuits:
+                ports, body = subcircuits[model]
+                if len(ports) != len(nodes):
+                    raise MeasureError(f"{name}: {len(nodes)} nodes for {model}, which has {len(ports)} ports")
+                visit(body, name + ".", dict(zip(ports, nodes)), depth + 1)
+            else:
+                raise MeasureError(f"{name}: {model} is neither a kit device nor a subcircuit of the netlist")
+
+    visit(top, "", {}, 0)
+    return found

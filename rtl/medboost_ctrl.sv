@@ -1,0 +1,35 @@
+module medboost_ctrl (
+  input  logic ck,
+  input  logic pd,
+  input  logic cmp,
+  output logic en,
+  output logic ready
+);
+
+  logic [1:0] release_sync;
+  logic       run;
+  logic       gated_ck;
+
+  // gated off once ready: regulation needs no register, and pd clears ready
+  sg13g2_lgcp_1 clock_gate (
+    .GCLK (gated_ck),
+    .CLK  (ck),
+    .GATE (!ready)
+  );
+
+  // pd release synchroniser
+  always_ff @(posedge gated_ck or posedge pd)
+    if (pd) release_sync <= 2'b00;
+    else    release_sync <= {release_sync[0], 1'b1};
+
+  assign run = release_sync[1];
+
+  // first trip after release
+  always_ff @(posedge gated_ck or posedge pd)
+    if (pd)              ready <= 1'b0;
+    else if (run && cmp) ready <= 1'b1;
+
+  // cmp is the comparator's latched decision, high when vout is above its threshold
+  assign en = run && !cmp;
+
+endmodule

@@ -1,0 +1,34 @@
+#!/usr/bin/env python3
+"""CPU time of every ngspice run under a signoff folder, by bench, from 'rusage totcputime' in each log."""
+
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+
+def main():
+    top = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
+    seconds, runs, missing = defaultdict(float), defaultdict(int), []
+    for log in sorted(top.glob("*/spec/*/*/run.log")):
+        bench = log.parent.parent.name
+        found = re.findall(r"Total CPU time \(seconds\) = ([\d.]+)", log.read_text(errors="replace"))
+        if not found:
+            missing.append(str(log))
+            continue
+        seconds[bench] += float(found[-1])
+        runs[bench] += 1
+    if not seconds and not missing:
+        print(f"cpu_times: no ngspice run under {top}")
+        return 1
+    print(f"{'bench':<14}{'runs':>6}{'cpu s':>10}")
+    for bench in sorted(seconds):
+        print(f"{bench:<14}{runs[bench]:>6}{seconds[bench]:>10.1f}")
+    print(f"{'total':<14}{sum(runs.values()):>6}{sum(seconds.values()):>10.1f}")
+    for log in missing:
+        print(f"no CPU time in {log}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""Writes the synthetic waveforms in this folder. Run it from anywhere; it overwrites them."""
+
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).parent
+
+
+def triangle(t, period, amplitude):
+    phase = (t / period) % 1.0
+    return amplitude * (4 * np.abs(phase - 0.5) - 1)
+
+
+def wakeup():
+    """Release at 0.5 us, a linear rise from 1.2 V to 2.4 V over 2 us, then a 100 mV triangle about 2.4 V.
+
+    vout enters the 2.15 V bound at 0.5 + 0.95 / 0.6 us, ready rises at 2.6 us."""
+    t = np.linspace(0, 7e-6, 1401)
+    vout = np.where(t < 0.5e-6, 1.2, np.minimum(1.2 + 0.6e6 * (t - 0.5e-6), 2.4))
+    vout = np.where(t > 2.5e-6, 2.4 + triangle(t - 2.5e-6, 0.5e-6, 0.05), vout)
+    ready = np.where(t > 2.6e-6, 1.2, 0.0)
+    p1 = np.where((t > 0.5e-6) & ((t // 25e-9) % 2 == 1), 1.2, 0.0)
+    return t, {"v(vout)": vout, "v(ready)": ready, "v(xdut.p1)": p1}
+
+
+def write(path, t, columns, rows=None):
+    names = ["time", *columns]
+    lines = [" ".join(f"{name:<16}" for name in names)]
+    data = np.column_stack([t, *columns.values()])
+    for row in data[:rows]:
+        lines.append(" ".join(f"{value: .8e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    t, columns = wakeup()
+    write(HERE / "wakeup.txt", t, columns)
+    write(HERE / "wakeup_truncated.txt", t, columns, rows=600)
+    write(HERE / "wakeup_garbled.txt", t, columns, rows=40)
+    with open(HERE / "wakeup_garbled.txt", "a") as garbled:
+        garbled.write(" 4.0e-08  2.4e+00  nan?  0.0e+00\n 4.1e-08  2.4e+00\n")
+
+
+if __name__ == "__main__":
+    main()
