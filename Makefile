@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := pump_core clock_driver comparator divider park_switch
 CONFIG := signoff/medboost.toml
 
-.PHONY: all netlist synth check test sim clean
+.PHONY: all netlist synth check test wakeup settled clean
 
 all: netlist synth
 
@@ -46,3 +46,16 @@ check: all test
 	  signoff run $$config || exit 1; \
 	done
 	$(PYTHON) scripts/cpu_times.py build/signoff
+
+# settled state for the short whole-macro benches (committed; rerun after any block change)
+settled: all
+	signoff sim $(CONFIG) settle --corner tt
+	$(PYTHON) scripts/settled_ic.py build/signoff/medboost.sim.settle/spec/settle/tt/settle.txt bench/settled.ic
+
+# the main job: tt wake-up, its figures and a plot
+WAKE_RUN := build/signoff/medboost.sim.wakeup/spec/wakeup/tt
+
+wakeup: all
+	signoff sim $(CONFIG) wakeup --corner tt
+	$(PYTHON) scripts/plot_wakeup.py $(WAKE_RUN)/wakeup.txt build/wakeup_tt.png
+	@echo "plot: build/wakeup_tt.png"

@@ -14,6 +14,3 @@ rref vref_source vref 10k
 xload vout 0 cap_cmim w=115.47e-6 l=115.47e-6 m=1
 iload vout 0 {iload}
 xreadyload ready_b ready vdrive 0 sg13g2_inv_1
-
-* the operating point diverges unless the phases start from their reset state
-.nodeset v(xdut.p1)=0 v(xdut.p2)={vdd}

@@ -5,6 +5,7 @@ medboost wake-up from power-down, 10 uA load
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
 xdut vdd 0 vout clk vref pd ready medboost
+.include parked.ic
 
 * released at 0.5 us
 vpd pd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
@@ -17,6 +18,5 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt v(vout) v(ready) v(xdut.p1)
-rusage totcputime
 .endc
 .end

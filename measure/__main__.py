@@ -9,7 +9,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import figures, liberty, netlist, stress
+from . import figures, liberty
 from .waveform import MeasureError, read_wrdata
 
 BAND = (2.15, 2.65)
@@ -79,13 +79,6 @@ def supply(arguments, waves):
         print(f"eta_pct = {100 * pout / (vdd * ivdd):.3f}")
 
 
-def stress_figure(arguments, waves):
-    devices = netlist.flatten(*netlist.read(arguments.netlist))
-    volts, device, pair, when = stress.worst_pair(devices, waves)
-    print(f"note: {len(devices)} devices; worst {device} {pair} at {when * 1e6:.4f} us")
-    print(f"vmax_v = {volts:.4f}")
-
-
 def powerdown(arguments, waves):
     """VDD current and the parked output over the last part of the run, plus the controller's Liberty leakage."""
     t = waves.time
@@ -104,7 +97,7 @@ def powerdown(arguments, waves):
     print(f"vpark_mv = {abs(park) * 1e3:.3f}")
 
 
-COMMANDS = {"powerdown": powerdown, "wakeup": wakeup, "regulation": regulation, "supply": supply, "stress": stress_figure}
+COMMANDS = {"powerdown": powerdown, "wakeup": wakeup, "regulation": regulation, "supply": supply}
 
 
 def main(argv=None):
@@ -117,7 +110,6 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=0.0, help="start of the measured window")
     parser.add_argument("--iload", type=float, default=0.0, help="load current for the efficiency")
     parser.add_argument("--shares", nargs="*", default=[], help="blocks with their own supply probe vNAME")
-    parser.add_argument("--netlist", nargs="*", default=[], help="SPICE files of the whole deck, for stress")
     parser.add_argument("--cells", default="build/spice/medboost_ctrl.spice", help="the controller's kit-cell netlist")
     arguments = parser.parse_args(argv)
     path = Path(arguments.file) if arguments.file else Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{arguments.bench}.txt"

@@ -10,7 +10,7 @@ from .waveform import MeasureError
 DEVICES = {
     "sg13_lv_nmos": "d g s b", "sg13_lv_pmos": "d g s b", "sg13_hv_nmos": "d g s b", "sg13_hv_pmos": "d g s b",
     "cap_cmim": "plus minus", "cap_rfcmim": "plus minus bulk", "rhigh": "plus minus body", "rppd": "plus minus body",
-    "rsil": "plus minus body", "isolbox": "pwell nwell substrate",
+    "rsil": "plus minus body", "isolbox": "pwell nwell substrate", "cparasitic": "plus minus",
 }
 GROUNDS = {"0", "gnd", "vss!", "gnd!", "sub!"}
 

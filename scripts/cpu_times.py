@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""CPU time of every ngspice run under a signoff folder, by bench, from 'rusage totcputime' in each log."""
+"""CPU time of every ngspice run under a signoff folder, by bench, from '.options acct' in each log."""
 
 import re
 import sys
@@ -10,9 +10,9 @@ from pathlib import Path
 def main():
     top = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
     seconds, runs, missing = defaultdict(float), defaultdict(int), []
-    for log in sorted(top.glob("*/spec/*/*/run.log")):
+    for log in sorted([*top.glob("*/spec/*/*/run.log"), *top.glob("*/spec/*/*/stress.log")]):
         bench = log.parent.parent.name
-        found = re.findall(r"Total CPU time \(seconds\) = ([\d.]+)", log.read_text(errors="replace"))
+        found = re.findall(r"Total analysis time \(seconds\) = ([\d.eE+-]+)", log.read_text(errors="replace"))
         if not found:
             missing.append(str(log))
             continue

@@ -11,8 +11,8 @@ T {35 segments, 7.08 mohm} 260 -230 0 0 0.2 0.2 {}
 T {12 segments of the same length, 2.42 mohm} 260 -100 0 0 0.2 0.2 {}
 T {mim across each leg} 500 -280 0 0 0.3 0.3 {}
 T {1 pf sets the tap step at release} 620 -230 0 0 0.2 0.2 {}
-T {rc equal to the upper leg, less 0.19 pf on
-the tap: half of each rhigh body, wire, comparator} 620 -100 0 0 0.2 0.2 {}
+T {rc equal to the upper leg, less 0.5 pf on the tap:
+half of each rhigh body, wire, comparator input filter} 620 -100 0 0 0.2 0.2 {}
 T {power-down discharge} 880 -280 0 0 0.3 0.3 {}
 T {1u: empties 4 pf in tens of ns} 1000 -230 0 0 0.2 0.2 {}
 T {1u: empties 4 pf in tens of ns} 1000 -100 0 0 0.2 0.2 {}
@@ -70,8 +70,8 @@ C {lab_pin.sym} 600 -250 2 0 {name=p14 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 600 -190 2 0 {name=p15 sig_type=std_logic lab=top}
 C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=C2
 model=cap_cmim
-w=42.65e-6
-l=42.65e-6
+w=40.0e-6
+l=40.0e-6
 m=1
 spiceprefix=X
 }

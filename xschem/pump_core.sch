@@ -62,16 +62,14 @@ C {devices/lab_pin.sym} 580 -260 0 0 {name=l14 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} 620 -230 0 1 {name=l15 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 620 -260 0 1 {name=l16 sig_type=std_logic lab=v1}
 T {matches path a} 540 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 800 -260 0 0 {name=D1
-model=isolbox
-l=14.0u
-w=20.0u
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 800 -320 0 1 {name=l17 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 800 -260 0 0 {name=l18 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 800 -200 0 1 {name=l19 sig_type=std_logic lab=vss}
-T {20 x 14 um, covers the nmos pair} 740 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 -260 0 0 {name=CW11 model=cparasitic C=200f spiceprefix=X}
+C {devices/lab_pin.sym} 800 -290 0 1 {name=lw11 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 800 -230 0 1 {name=lw12 sig_type=std_logic lab=v1}
+T {p-well to isolation, 20 x 14 um box, estimate} 740 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 -260 0 0 {name=CW12 model=cparasitic C=50f spiceprefix=X}
+C {devices/lab_pin.sym} 900 -290 0 1 {name=lw13 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 900 -230 0 1 {name=lw14 sig_type=std_logic lab=vss}
+T {isolation to substrate, estimate} 840 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -260 0 0 {name=C1
 model=cap_cmim
 w=42.4e-6
@@ -178,16 +176,14 @@ C {devices/lab_pin.sym} 580 100 0 0 {name=l47 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l48 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l49 sig_type=std_logic lab=v2}
 T {matches path a} 540 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 800 100 0 0 {name=D2
-model=isolbox
-l=14.0u
-w=20.0u
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 800 40 0 1 {name=l50 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 800 100 0 0 {name=l51 sig_type=std_logic lab=v2}
-C {devices/lab_pin.sym} 800 160 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {20 x 14 um, covers the nmos pair} 740 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 100 0 0 {name=CW21 model=cparasitic C=200f spiceprefix=X}
+C {devices/lab_pin.sym} 800 70 0 1 {name=lw21 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 800 130 0 1 {name=lw22 sig_type=std_logic lab=v2}
+T {p-well to isolation, 20 x 14 um box, estimate} 740 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 100 0 0 {name=CW22 model=cparasitic C=50f spiceprefix=X}
+C {devices/lab_pin.sym} 900 70 0 1 {name=lw23 sig_type=std_logic lab=v2}
+C {devices/lab_pin.sym} 900 130 0 1 {name=lw24 sig_type=std_logic lab=vss}
+T {isolation to substrate, estimate} 840 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 100 0 0 {name=C8
 model=cap_cmim
 w=42.4e-6
@@ -294,16 +290,14 @@ C {devices/lab_pin.sym} 580 460 0 0 {name=l80 sig_type=std_logic lab=a3}
 C {devices/lab_pin.sym} 620 490 0 1 {name=l81 sig_type=std_logic lab=b3}
 C {devices/lab_pin.sym} 620 460 0 1 {name=l82 sig_type=std_logic lab=vout}
 T {matches path a} 540 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 800 460 0 0 {name=D3
-model=isolbox
-l=14.0u
-w=20.0u
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 800 400 0 1 {name=l83 sig_type=std_logic lab=v2}
-C {devices/lab_pin.sym} 800 460 0 0 {name=l84 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 800 520 0 1 {name=l85 sig_type=std_logic lab=vss}
-T {20 x 14 um, covers the nmos pair} 740 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 460 0 0 {name=CW31 model=cparasitic C=200f spiceprefix=X}
+C {devices/lab_pin.sym} 800 430 0 1 {name=lw31 sig_type=std_logic lab=v2}
+C {devices/lab_pin.sym} 800 490 0 1 {name=lw32 sig_type=std_logic lab=vout}
+T {p-well to isolation, 20 x 14 um box, estimate} 740 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 460 0 0 {name=CW32 model=cparasitic C=50f spiceprefix=X}
+C {devices/lab_pin.sym} 900 430 0 1 {name=lw33 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 900 490 0 1 {name=lw34 sig_type=std_logic lab=vss}
+T {isolation to substrate, estimate} 840 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 460 0 0 {name=C15
 model=cap_cmim
 w=42.4e-6

@@ -1,0 +1,23 @@
+#!/usr/bin/env python3
+"""Write .ic lines for every circuit node from the last time point of a wrdata file of all vectors."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure import read_wrdata  # noqa: E402
+
+
+def main():
+    source, target = Path(sys.argv[1]), Path(sys.argv[2])
+    waves = read_wrdata(source)
+    nodes = [name for name in waves.columns if "#" not in name and not name.startswith(("n.", "i(", "v("))]
+    lines = [f"* written by scripts/settled_ic.py from {source.name}, the last point of bench/settle.spice at tt;"
+             " run 'make settled' after any change to a block"]
+    lines += [f".ic v({name})={waves[name][-1]:.6g}" for name in sorted(nodes)]
+    target.write_text("\n".join(lines) + "\n")
+    print(f"{target}: {len(nodes)} nodes at {waves.time[-1] * 1e6:.4f} us")
+
+
+if __name__ == "__main__":
+    main()
