@@ -101,9 +101,4 @@ xcmpload cmp_b cmp vlogic 0 sg13g2_inv_1
 .meas tran packet_peak max i(vhold) from=1005n to=1030n
 .meas tran packet_tail find i(vhold) when v(strobe)='vdd/2' rise=1 td=1005n
 .meas tran settle_pct param='100*packet_tail/packet_peak'
-
-.control
-run
-rusage totcputime
-.endc
 .end

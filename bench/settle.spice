@@ -17,5 +17,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt all
+rusage totcputime
 .endc
 .end

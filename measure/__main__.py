@@ -94,7 +94,7 @@ def powerdown(arguments, waves):
     print(f"ileak_liberty_ua = {leak * 1e6:.5f}")
     print(f"ivdd_ua = {(transistors + leak) * 1e6:.5f}")
     park = figures.average(t, waves["v(vout)"] - waves["v(vdd)"], start, t[-1])
-    print(f"vpark_mv = {abs(park) * 1e3:.3f}")
+    print(f"vpark_mv = {abs(park) * 1e3:.6f}")
 
 
 COMMANDS = {"powerdown": powerdown, "wakeup": wakeup, "regulation": regulation, "supply": supply}

@@ -79,7 +79,7 @@ def pulses(waves, vdd):
         later = releases[releases > entry]
         if later.size:
             park = figures.average(t, np.abs(vout - waves["v(vdd)"]), later[0] - 0.2e-6, later[0])
-            print(f"vpark_entry_{number}_mv = {park * 1e3:.3f}")
+            print(f"vpark_entry_{number}_mv = {park * 1e3:.6f}")
 
 
 def main(argv=None):

@@ -11,7 +11,8 @@ from measure import read_wrdata  # noqa: E402
 def main():
     source, target = Path(sys.argv[1]), Path(sys.argv[2])
     waves = read_wrdata(source)
-    nodes = [name for name in waves.columns if "#" not in name and not name.startswith(("n.", "i(", "v("))]
+    # the macro's own nodes and its output; nodes that a bench source drives are left to the source
+    nodes = [name for name in waves.columns if "#" not in name and (name.startswith("xdut.") or name == "vout")]
     lines = [f"* written by scripts/settled_ic.py from {source.name}, the last point of bench/settle.spice at tt;"
              " run 'make settled' after any change to a block"]
     lines += [f".ic v({name})={waves[name][-1]:.6g}" for name in sorted(nodes)]
