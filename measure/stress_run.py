@@ -62,7 +62,7 @@ def write_deck(bench, header, cells, folder):
 
 def pulses(waves, vdd):
     """Peak and time back in the band after each release of pd, and the parked output at the end of each pulse."""
-    t, vout, pd = waves.time, waves["v(vout)"], waves["v(pd)"]
+    t, vout, pd = waves.time, waves["vout"], waves["pd"]
     crossings = figures.edges(t, pd, vdd / 2)
     releases, entries = crossings[0::2], crossings[1::2]
     for number, release in enumerate(releases):
@@ -78,7 +78,7 @@ def pulses(waves, vdd):
     for number, entry in enumerate(entries):
         later = releases[releases > entry]
         if later.size:
-            park = figures.average(t, np.abs(vout - waves["v(vdd)"]), later[0] - 0.2e-6, later[0])
+            park = figures.average(t, np.abs(vout - waves["vdd"]), later[0] - 0.2e-6, later[0])
             print(f"vpark_entry_{number}_mv = {park * 1e3:.6f}")
 
 

@@ -209,3 +209,31 @@ def test_standby_probes_keep_the_macro_wiring():
     supplies = {"clock_supply": "vdd", "pump_supply": "vdd", "compare_supply": "vdd", "park_supply": "vdd",
                 "control_supply": "vdd", "divide_supply": "vout"}
     assert sorted([supplies.get(word, word) for word in line] for line in probed) == sorted(macro)
+
+
+# liberty leakage
+
+def test_leakage_sums_cells_over_the_nominal_voltage(tmp_path):
+    from measure import liberty
+    counts = {"cell_a": 2, "cell_b": 1}
+    amps = liberty.leakage_amps(CASES / "two_cells.lib", counts)
+    assert amps == pytest.approx((2 * 600 + 2400) * 1e-12 / 1.2)
+
+
+def test_leakage_fails_for_a_cell_without_a_figure():
+    from measure import liberty
+    with pytest.raises(MeasureError, match="cell_c"):
+        liberty.leakage_amps(CASES / "two_cells.lib", {"cell_c": 1})
+    with pytest.raises(MeasureError, match="cell_d"):
+        liberty.leakage_amps(CASES / "two_cells.lib", {"cell_d": 1})
+
+
+# stress deck
+
+def test_stress_deck_reads_project_includes_and_drops_block_netlists(tmp_path):
+    from measure import stress_run
+    (tmp_path / "fixture.spice").write_text("* fixture\nvdd vdd 0 1.2\n")
+    (tmp_path / "bench.spice").write_text("title line\n.include fixture.spice\n.include ../build/spice/pump_core.spice\n"
+                                          "x1 a b sub\n.control\nrun\n.endc\n.end\n")
+    lines = stress_run.inline(tmp_path / "bench.spice")
+    assert lines == ["* fixture", "vdd vdd 0 1.2", "x1 a b sub"]
