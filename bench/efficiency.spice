@@ -17,6 +17,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata efficiency.txt v(vout) v(xdut.p1) i(vdd)
-rusage totcputime
+rusage time
 .endc
 .end

@@ -16,6 +16,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata powerdown.txt v(vout) v(vdd) i(vdd)
-rusage totcputime
+rusage time
 .endc
 .end

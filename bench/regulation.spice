@@ -19,6 +19,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata regulation.txt v(vout) v(xdut.p1)
-rusage totcputime
+rusage time
 .endc
 .end

@@ -17,6 +17,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt all
-rusage totcputime
+rusage time
 .endc
 .end

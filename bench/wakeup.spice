@@ -18,6 +18,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt v(vout) v(ready) v(xdut.p1)
-rusage totcputime
+rusage time
 .endc
 .end

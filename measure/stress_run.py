@@ -54,7 +54,7 @@ def write_deck(bench, header, cells, folder):
     nodes = sorted({node for device in devices for node in device.nodes.values()} - {"0"})
     saves = [".save " + " ".join(f"v({node})" for node in nodes[k:k + 8]) for k in range(0, len(nodes), 8)]
     deck = ["* stress run, written by measure.stress_run", f".include {header}", f".include {cells}", *body, *saves,
-            ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata stress.txt all", "rusage totcputime",
+            ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata stress.txt all", "rusage time",
             ".endc", ".end"]
     (folder / "stress.sp").write_text("\n".join(deck) + "\n")
     return devices

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """CPU time of every ngspice run under a signoff folder, by bench.
 
-Decks without a control section print it through '.options acct', the others through 'rusage totcputime'.
+ngspice prints it as 'Total analysis time': through '.options acct' in decks without a control section, and
+through 'rusage time' in the others.
 """
 
 import re
@@ -15,7 +16,7 @@ def main():
     seconds, runs, missing = defaultdict(float), defaultdict(int), []
     for log in sorted([*top.glob("*/spec/*/*/run.log"), *top.glob("*/spec/*/*/stress.log")]):
         bench = log.parent.parent.name
-        found = re.findall(r"Total (?:analysis|CPU) time \(seconds\) = ([\d.eE+-]+)", log.read_text(errors="replace"))
+        found = re.findall(r"Total analysis time \(seconds\) = ([\d.eE+-]+)", log.read_text(errors="replace"))
         if not found:
             missing.append(str(log))
             continue
