@@ -39,7 +39,37 @@ The design rests on four points:
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic (no block is drawn yet), simulated by `signoff` with the kit's
+models at its three corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, rhigh high, MIM low) and
+fast_hot (ff, 1.32 V, 85 C, rhigh low, MIM high). The run column names the bench and how it was run:
+CI is `signoff run signoff/medboost.toml`, sim is `signoff sim signoff/medboost.toml BENCH`.
+
+| figure | limit | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|---|
+| VOUT 1 us after READY, 10 uA | 2.25 to 2.55 V | 2.365 V | 2.368 V | 2.374 V | wakeup, CI |
+| wake-up time, 10 uA | 4 us | 0.52 us | 0.90 us | 0.35 us | wakeup, CI |
+| ripple, 10 uA | 200 mV | 105 mV | 97 mV | 141 mV | wakeup, CI |
+| lowest 1 us average, 0 to 20 uA | 2.25 V | 2.355 V | 2.345 V | 2.359 V | regulation, CI |
+| highest 1 us average, 0 to 20 uA | 2.55 V | 2.424 V | 2.409 V | 2.447 V | regulation, CI |
+| packets for one droop, no load | 1 | 1 | 1 | 1 | regulation, CI |
+| mismatch, mean -3 to +3 sigma, 30 samples, 10 uA | 2.25 to 2.55 V | 2.231 to 2.480 V (missed) | | | regulation, CI |
+| standby current, 100 nA load | 10 uA | 9.04 uA | | | standby, sim |
+| power-down current, with Liberty leakage | 1 uA | 0.073 uA | 0.067 uA | 0.348 uA | powerdown, CI |
+| VOUT - VDD in power-down after the supply ramp | 20 mV | 0.001 mV | 0.002 mV | 0.0004 mV | powerdown, CI |
+| largest terminal voltage | 3.3 V | 2.64 V | | | stress, sim |
+| efficiency at 20 uA (stretch) | 35% | 40.2% | | | efficiency, sim |
+| comparator decision, 1 mV | 25 ns | 2.53 ns | 3.96 ns | 2.61 ns | comparator, sim |
+| comparator decision, 50 uV | 25 ns | 3.49 ns | 5.21 ns | 3.44 ns | comparator, sim |
+| divider current at 2.55 V | 0.5 uA | 0.268 uA | 0.202 uA | 0.410 uA | divider, sim |
+| pump current flat out, VOUT at 2.4 V | 20.4 uA (stretch) | 63.6 uA | 37.7 uA | 95.6 uA | pump, sim |
+| switch well forward bias, flat out | 400 mV | 655 mV (missed) | 519 mV (missed) | 758 mV (missed) | pump, sim |
+
+The standby current divides into clock driver 5.84 uA, comparator 2.58 uA, pump input 0.38 uA and
+controller 0.24 uA; the divider draws 0.25 uA from VOUT. The figures at slow_cold and fast_hot that
+this table leaves blank are printed by every CI run. The rows that miss, and the parts that are not
+built yet (layout, the real-number model, the controller's bench, reset test and flow), are listed
+with their reasons in `signoff/pending`. Design failures met so far are in doc/failures.rst, and the
+review of the plan in doc/design_review.rst.
 
 ## Running it
 
