@@ -71,6 +71,10 @@ built yet (layout, the real-number model, the controller's bench, reset test and
 with their reasons in `signoff/pending`. Design failures met so far are in doc/failures.rst, and the
 review of the plan in doc/design_review.rst.
 
+![VOUT and READY in the tt wake-up, 10 uA load](doc/wakeup_tt.png)
+
+The plot is the tt wake-up of the CI run (wakeup bench, schematic), drawn by scripts/plot_wakeup.py.
+
 ## Running it
 
 Two commands on a fresh machine with the tools below, from the top of the repository:
