@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := pump_core clock_driver comparator divider park_switch
 CONFIG := signoff/medboost.toml
 
-.PHONY: all netlist synth check test wakeup settled clean
+.PHONY: all netlist synth python check test wakeup settled clean
 
 all: netlist synth
 
@@ -20,6 +20,14 @@ build/spice/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# python packages of the measurement package, its tests and the plots
+python: build/python.stamp
+
+build/python.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # controller
 KIT_CELLS := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -37,10 +45,10 @@ build/spice/medboost_ctrl.spice: build/synth/medboost_ctrl.json scripts/cells_to
 # tests and sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test:
+test: python
 	$(PYTHON) -m pytest -q tests
 
-check: all test
+check: all python test
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -55,7 +63,7 @@ settled: all
 # the main job: tt wake-up, its figures and a plot
 WAKE_RUN := build/signoff/medboost.sim.wakeup/spec/wakeup/tt
 
-wakeup: all
+wakeup: all python
 	signoff sim $(CONFIG) wakeup --corner tt
 	$(PYTHON) scripts/plot_wakeup.py $(WAKE_RUN)/wakeup.txt build/wakeup_tt.png
 	@echo "plot: build/wakeup_tt.png"
