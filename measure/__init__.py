@@ -1,5 +1,3 @@
-"""Measurements of medboost's transient benches, read from ngspice wrdata files."""
-
 from .waveform import MeasureError, Waveforms, read_wrdata
 from .figures import (average, burst_lengths, edges, peak_to_peak, rising_crossing, settle_time, whole_periods,
                       window_averages)

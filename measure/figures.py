@@ -1,5 +1,3 @@
-"""Figures of a sampled waveform (t, v): averages, settling, ripple and pulse counts."""
-
 import numpy as np
 
 from .waveform import MeasureError

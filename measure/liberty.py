@@ -1,5 +1,3 @@
-"""Leakage of a netlist of kit cells, from the kit's Liberty files."""
-
 import re
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""A flat list of the kit devices in a SPICE deck, with their terminals' node names as ngspice gives them."""
-
 import dataclasses
 import re
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""The largest voltage across any terminal pair of any device, bulk included."""
-
 import itertools
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Reading ngspice wrdata files written with wr_singlescale and wr_vecnames."""
-
 import dataclasses
 from pathlib import Path
 

@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Write a Yosys JSON netlist of kit cells as a SPICE subcircuit.
-
-Each instance lists its pins in the order of the kit's own .subckt line, looked up by
-pin name, so the netlist does not depend on the port order of any Verilog or Liberty view.
-The subcircuit gets the supply ports vdd and vss after the module's own ports.
-"""
-
 import argparse
 import json
 import re
@@ -15,6 +8,7 @@ from pathlib import Path
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 
 
+# Pins follow the kit's own .subckt line, looked up by name, never the port order of a Verilog or Liberty view.
 def kit_ports(spice_text):
     ports = {}
     for match in re.finditer(r"(?im)^\.subckt\s+(\S+)\s+([^\n]*)", spice_text):

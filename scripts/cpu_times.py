@@ -1,16 +1,11 @@
 #!/usr/bin/env python3
-"""CPU time of every ngspice run under a signoff folder, by bench.
-
-ngspice prints it as 'Total analysis time': through '.options acct' in decks without a control section, and
-through 'rusage time' in the others.
-"""
-
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 
+# ngspice prints 'Total analysis time' through '.options acct' or through 'rusage time'.
 def main():
     top = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
     seconds, runs, missing = defaultdict(float), defaultdict(int), []

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Plot VOUT and READY of a wake-up run: plot_wakeup.py WAVEFORM PNG."""
-
 import sys
 from pathlib import Path
 

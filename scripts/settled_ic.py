@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Write .ic lines for every circuit node from the last time point of a wrdata file of all vectors."""
-
 import sys
 from pathlib import Path
 
