@@ -21,16 +21,17 @@ xdut vdd 0 vout clk vref pd ready clock_supply pump_supply compare_supply park_s
 xclock CLK PD en ck strobe p1 p2 clock_supply VSS clock_driver
 xpump pump_supply VOUT p1 p2 VSS pump_core
 xcompare tap VREF strobe cmp compare_supply VSS comparator
-xdivide divide_supply on_b PD tap VSS divider
-xpark PD VOUT park_supply on_b VSS park_switch
-xcontrol ck PD cmp en READY control_supply VSS medboost_ctrl
+xdivide divide_supply on_b hold tap VSS divider
+xpark hold VOUT park_supply on_b VSS park_switch
+xcontrol ck PD cmp en READY hold control_supply VSS medboost_ctrl
 xcref VREF VSS cap_cmim w=36.5e-6 l=36.5e-6 m=1
 .ends medboost_probed
 
-.tran 0.2n 12u
+.tran 0.2n 12u 0 2n
 .save v(vout) v(xdut.p1) i(vdd) i(vclock) i(vpump) i(vcompare) i(vpark) i(vcontrol) i(vdivide)
 
 .control
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames

@@ -1,9 +1,3 @@
-"""Figures of medboost's whole-macro benches, printed as 'name = value' for signoff.
-
-Run from a bench's post step: python3 -m measure BENCH [options]. The waveform file is read
-from $SIGNOFF_DIR unless --file names another.
-"""
-
 import argparse
 import os
 import sys
@@ -16,6 +10,7 @@ BAND = (2.15, 2.65)
 # Liberty files by process. No file is at 85 C, so the hot one near 1.32 V bounds fast_hot.
 LIBERTY = {"tt": ["typ_1p20V_25C"], "ss": ["slow_1p08V_125C"], "ff": ["fast_1p32V_m40C", "slow_1p35V_125C"]}
 HALF_PERIOD = 25e-9
+RECOVERY = 2.5e-6
 
 
 def _vdd(arguments):
@@ -46,6 +41,23 @@ def wakeup(arguments, waves):
     print(f"vout_ready_v = {figures.average(t, vout, ready + 1e-6, ready + 2e-6):.4f}")
     print(f"ripple_mv = {figures.peak_to_peak(t, vout, ready + 1e-6, t[-1]) * 1e3:.2f}")
     print(f"vout_peak_v = {vout[t >= arguments.release].max():.4f}")
+
+
+def pdpulse(arguments, waves):
+    vdd, t, vout = _vdd(arguments), waves.time, waves["v(vout)"]
+    falls = figures.edges(t, waves["v(pd)"], vdd / 2)
+    if falls.size != 2:
+        raise MeasureError(f"pd crosses half the supply {falls.size} times; one pulse was expected")
+    start, release = falls
+    if t[-1] < release + RECOVERY - 1e-12:
+        raise MeasureError(f"the run ends {(t[-1] - release) * 1e6:.3f} us after the pulse, short of {RECOVERY * 1e6:g} us")
+    print(f"tpd_ns = {(release - start) * 1e9:.2f}")
+    print(f"vpeak_v = {vout[t >= release].max():.4f}")
+    settled = figures.settle_time(t, vout, *BAND, release)
+    if settled is None:
+        raise MeasureError(f"vout is outside {BAND[0]} to {BAND[1]} V at the end of the run")
+    print(f"t_back_us = {settled * 1e6:.4f}")
+    print(f"vavg_v = {figures.average(t, vout, t[-1] - 1e-6, t[-1]):.4f}")
 
 
 def regulation(arguments, waves):
@@ -97,7 +109,7 @@ def powerdown(arguments, waves):
     print(f"vpark_mv = {abs(park) * 1e3:.6f}")
 
 
-COMMANDS = {"powerdown": powerdown, "wakeup": wakeup, "regulation": regulation, "supply": supply}
+COMMANDS = {"pdpulse": pdpulse, "powerdown": powerdown, "wakeup": wakeup, "regulation": regulation, "supply": supply}
 
 
 def main(argv=None):

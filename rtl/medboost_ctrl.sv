@@ -3,7 +3,8 @@ module medboost_ctrl (
   input  logic pd,
   input  logic cmp,
   output logic en,
-  output logic ready
+  output logic ready,
+  output logic hold
 );
 
   logic [1:0] release_sync;
@@ -23,6 +24,10 @@ module medboost_ctrl (
     else    release_sync <= {release_sync[0], 1'b1};
 
   assign run = release_sync[1];
+
+  // The divider stays discharged and the output parked until the release, so that a pd pulse
+  // shorter than the divider's discharge still leaves both divider capacitors empty.
+  assign hold = !run;
 
   // first trip after release
   always_ff @(posedge gated_ck or posedge pd)

@@ -195,6 +195,34 @@ def test_wakeup_command_fails_on_a_bad_file(case):
     assert "t_wake_us" not in done.stdout
 
 
+def test_pdpulse_figures_of_the_synthetic_case():
+    done = run_measure("pdpulse", "--file", str(CASES / "pdpulse.txt"), "--vdd", "1.2")
+    assert done.returncode == 0, done.stderr
+    values = printed(done.stdout)
+    assert values["tpd_ns"] == pytest.approx(20, abs=1.5)
+    assert values["vpeak_v"] == pytest.approx(2.7, abs=0.002)
+    assert values["t_back_us"] == pytest.approx(1.78, abs=0.01)
+    assert values["vavg_v"] == pytest.approx(2.4196, abs=0.001)
+
+
+def test_pdpulse_command_fails_on_a_truncated_run():
+    done = run_measure("pdpulse", "--file", str(CASES / "pdpulse_truncated.txt"), "--vdd", "1.2")
+    assert done.returncode != 0
+    assert "short of" in done.stderr
+    assert "vpeak_v" not in done.stdout
+
+
+def test_pdpulse_command_wants_one_pulse(tmp_path):
+    lines = (CASES / "pdpulse.txt").read_text().splitlines()
+    header, rows = lines[0], [line.split() for line in lines[1:]]
+    for row in rows[2000:2010]:
+        row[3] = "1.2"
+    (tmp_path / "two.txt").write_text("\n".join([header] + [" ".join(row) for row in rows]) + "\n")
+    done = run_measure("pdpulse", "--file", str(tmp_path / "two.txt"), "--vdd", "1.2")
+    assert done.returncode != 0
+    assert "one pulse" in done.stderr
+
+
 # bench wiring
 
 def _subcircuit(path, name):

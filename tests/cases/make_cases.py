@@ -25,6 +25,20 @@ def wakeup():
     return t, {"v(vout)": vout, "v(ready)": ready, "v(xdut.p1)": p1}
 
 
+def pdpulse():
+    """A 20 ns pd pulse at 0.2 us from 2.4 V: vout falls to 1.2 V, then rises at 1 V/us from 0.4 us to a
+    2.7 V peak at 1.9 us, and falls back at 0.5 V/us to 2.4 V at 2.5 us, where it stays until 3.22 us.
+
+    vout enters the 2.65 V bound for good at 2.0 us, 1.78 us after the release at 0.22 us, and the last
+    microsecond averages 2.4 V plus a 0.14 V by 0.28 us triangle, 2.4196 V."""
+    t = np.linspace(0, 3.22e-6, 3221)
+    pd = np.where((t >= 0.2e-6) & (t < 0.22e-6), 1.2, 0.0)
+    rise = 1.2 + 1e6 * (t - 0.4e-6)
+    fall = 2.7 - 0.5e6 * (t - 1.9e-6)
+    vout = np.where(t < 0.2e-6, 2.4, np.where(t < 0.4e-6, 1.2, np.where(t < 1.9e-6, rise, np.maximum(fall, 2.4))))
+    return t, {"v(vout)": vout, "v(ready)": np.where(t > 1.5e-6, 1.2, 0.0), "v(pd)": pd}
+
+
 def write(path, t, columns, rows=None):
     names = ["time", *columns]
     lines = [" ".join(f"{name:<16}" for name in names)]
@@ -38,6 +52,9 @@ def main():
     t, columns = wakeup()
     write(HERE / "wakeup.txt", t, columns)
     write(HERE / "wakeup_truncated.txt", t, columns, rows=600)
+    t, columns = pdpulse()
+    write(HERE / "pdpulse.txt", t, columns)
+    write(HERE / "pdpulse_truncated.txt", t, columns, rows=2400)
     write(HERE / "wakeup_garbled.txt", t, columns, rows=40)
     with open(HERE / "wakeup_garbled.txt", "a") as garbled:
         garbled.write(" 4.0e-08  2.4e+00  nan?  0.0e+00\n 4.1e-08  2.4e+00\n")
