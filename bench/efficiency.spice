@@ -9,10 +9,11 @@ xdut vdd 0 vout clk vref pd ready medboost
 
 vpd pd_source 0 0
 
-.tran 0.2n 3u
+.tran 0.2n 3u 0 2n
 .save v(vout) v(xdut.p1) i(vdd)
 
 .control
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames

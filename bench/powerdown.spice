@@ -12,6 +12,7 @@ xdut vdd 0 vout clk vref pd ready medboost
 .save v(vout) v(vdd) i(vdd)
 
 .control
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames

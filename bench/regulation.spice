@@ -9,12 +9,14 @@ xdut vdd 0 vout clk vref pd ready medboost
 
 vpd pd_source 0 0
 
-* no load droops slowly, so it needs a whole skip period after the first microsecond
-.param tstop={iload < 5u ? 9u : 3u}
-.tran 0.2n {tstop}
+* No load droops slowly, so it needs whole skip periods. Under load the loop settles within
+* 0.6 us of the settled start, whatever the corner or mismatch sample, and one 1 us average follows.
+.param tstop={iload < 5u ? 9u : 1.6u}
+.tran 0.2n {tstop} 0 2n
 .save v(vout) v(xdut.p1)
 
 .control
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames

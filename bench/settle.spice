@@ -13,6 +13,7 @@ vpd pd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
 .save all
 
 .control
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames

@@ -10,10 +10,11 @@ xdut vdd 0 vout clk vref pd ready medboost
 * released at 0.5 us
 vpd pd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
 
-.tran 0.2n 7u
+.tran 0.2n 7u 0 2n
 .save v(vout) v(ready) v(xdut.p1)
 
 .control
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames

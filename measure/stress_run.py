@@ -1,9 +1,3 @@
-"""Stress bench runner: simulates a deck with every device terminal saved, then finds the largest terminal voltage.
-
-A plain deck can't list every device node of the flattened netlist, so this writes one from the bench
-deck and signoff's netlist, runs ngspice, and measures it. Run by signoff as a command bench.
-"""
-
 import argparse
 import os
 import re
@@ -20,6 +14,7 @@ from .waveform import MeasureError, read_wrdata
 ERRORS = re.compile(r"(?im)^(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector")
 
 
+# A plain deck can't save every device terminal of the flattened netlist, so the deck is written here.
 def inline(path, parents=()):
     """The deck's lines with the project's own includes read in; title, control section and .end left out."""
     lines, control = [], False
@@ -54,7 +49,7 @@ def write_deck(bench, header, cells, folder):
     nodes = sorted({node for device in devices for node in device.nodes.values()} - {"0"})
     saves = [".save " + " ".join(f"v({node})" for node in nodes[k:k + 8]) for k in range(0, len(nodes), 8)]
     deck = ["* stress run, written by measure.stress_run", f".include {header}", f".include {cells}", *body, *saves,
-            ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata stress.txt all", "rusage time",
+            ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames", "wrdata stress.txt all", "rusage time",
             ".endc", ".end"]
     (folder / "stress.sp").write_text("\n".join(deck) + "\n")
     return devices
