@@ -10,7 +10,7 @@ xdut vdd 0 vout clk vref pd ready medboost
 * pulse at 0.2 us, then 3 us for the output to come back and be averaged
 vpd pd_source 0 pwl(0 0 0.2u 0 0.2002u {vdd} {0.2u+tpd} {vdd} {0.2002u+tpd} 0)
 
-.tran 0.2n {3.2u+tpd} 0 2n
+.tran 0.2n {3.2u+tpd} 0 1n
 .save v(vout) v(ready) v(pd)
 
 .control

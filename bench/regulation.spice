@@ -12,7 +12,7 @@ vpd pd_source 0 0
 * No load droops slowly, so it needs whole skip periods. Under load the loop settles within
 * 0.6 us of the settled start, whatever the corner or mismatch sample, and one 1 us average follows.
 .param tstop={iload < 5u ? 9u : 1.6u}
-.tran 0.2n {tstop} 0 2n
+.tran 0.2n {tstop} 0 1n
 .save v(vout) v(xdut.p1)
 
 .control

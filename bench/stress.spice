@@ -13,5 +13,5 @@ vpd pd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0
 + 5.5u 0 5.5002u {vdd} 7.5u {vdd} 7.5002u 0
 + 9.5u 0 9.5002u {vdd} 19.5u {vdd} 19.5002u 0)
 
-.tran 0.2n 21.5u 0 2n
+.tran 0.2n 21.5u 0 1n
 .end

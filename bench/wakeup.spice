@@ -10,7 +10,7 @@ xdut vdd 0 vout clk vref pd ready medboost
 * released at 0.5 us
 vpd pd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
 
-.tran 0.2n 7u 0 2n
+.tran 0.2n 7u 0 1n
 .save v(vout) v(ready) v(xdut.p1)
 
 .control
