@@ -1,0 +1,26 @@
+# klayout -zz -r layout/render.py -rd gds=build/layout/pump_core.gds -rd png=doc/pump_core_layout.png
+import os
+
+import pya
+
+layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(layers)
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.max_hier()
+
+# fill and metal stacks hide the devices: draw the upper metals as outlines
+see_through = {(126, 0), (67, 0), (36, 0), (129, 0), (66, 0), (50, 0), (49, 0)}
+layer = view.begin_layers()
+while not layer.at_end():
+    props = layer.current()
+    if (props.source_layer, props.source_datatype) in see_through:
+        props.dither_pattern = 1
+    layer.next()
+
+view.zoom_fit()
+view.save_image(png, 900, 1050)
