@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := pump_core clock_driver comparator divider park_switch
 CONFIG := signoff/medboost.toml
 
-.PHONY: all netlist synth layout check test wakeup settled clean
+.PHONY: all netlist synth layout layout_plot check test wakeup settled clean
 
 all: netlist synth
 
@@ -24,17 +24,12 @@ clean:
 # drawn pump core (Magic in batch; the generated device cells are written beside it)
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/pump_core.mag build/lvs/pump_core.spice build/fixture/clock_driver.spice build/fixture/comparator.spice
+layout: build/layout/pump_core.mag build/lvs/pump_core.spice
 
 # the estimated wire loads (cparasitic) come off the drawn core, whose extraction gives the real ones
 build/lvs/pump_core.spice: build/spice/pump_core.spice
 	@mkdir -p build/lvs
 	grep -v ' cparasitic ' $< > $@
-
-# the pump bench's clock driver and comparator as subcircuits, for the core's own configuration
-build/fixture/%.spice: build/spice/%.spice
-	@mkdir -p build/fixture
-	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
 build/layout/pump_core.mag: layout/pump_core.tcl
 	@rm -rf build/layout && mkdir -p build/layout
@@ -42,6 +37,10 @@ build/layout/pump_core.mag: layout/pump_core.tcl
 	  $(CURDIR)/layout/pump_core.tcl > magic.log 2>&1
 	@! grep -iE 'error|must be at least|not found' build/layout/magic.log || { echo "magic: see build/layout/magic.log"; rm -f $@; exit 1; }
 	@test -f $@
+
+# picture of the drawn core (committed)
+layout_plot: build/layout/pump_core.mag
+	klayout -zz -r layout/render.py -rd gds=build/layout/pump_core.gds -rd png=doc/pump_core_layout.png
 
 # controller
 KIT_CELLS := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

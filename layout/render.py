@@ -13,13 +13,13 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.max_hier()
 
-# fill and metal stacks hide the devices: draw the upper metals as outlines
-see_through = {(126, 0), (67, 0), (36, 0), (129, 0), (66, 0), (50, 0), (49, 0)}
+# plates, their cuts and the metal4/metal5 straps as outlines, so that the switches show
+outlined = {(126, 0), (67, 0), (36, 0), (129, 0), (66, 0), (50, 0), (49, 0)}
 layer = view.begin_layers()
 while not layer.at_end():
-    props = layer.current()
-    if (props.source_layer, props.source_datatype) in see_through:
-        props.dither_pattern = 1
+    properties = layer.current()
+    if (properties.source_layer, properties.source_datatype) in outlined:
+        properties.dither_pattern = 1
     layer.next()
 
 view.zoom_fit()
