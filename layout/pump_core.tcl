@@ -20,7 +20,7 @@ set rows {
     {p nwell    out {left right out}}
 }
 
-set cap_size 42.4
+set cap_size 42.4 ;# the schematic's 2.7 pF cap_cmim
 set cap_plate [expr {$cap_size + 1.2}]
 set row_pitch [expr {$cap_plate + 2.4}]
 set track_pitch 1.0
