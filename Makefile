@@ -5,9 +5,9 @@ PYTHON ?= python3
 CELLS := pump_core clock_driver comparator divider park_switch
 CONFIG := signoff/medboost.toml
 
-.PHONY: all netlist synth python check test wakeup settled clean
+.PHONY: all netlist synth layout layout_plot python check test wakeup settled clean
 
-all: netlist synth
+all: netlist synth layout
 
 # leaf schematics
 netlist: $(CELLS:%=build/spice/%.spice)
@@ -28,6 +28,27 @@ build/python.stamp: requirements.txt
 	@mkdir -p build
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
+
+# drawn pump core (Magic in batch; the generated device cells are written beside it)
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/pump_core.mag build/lvs/pump_core.spice
+
+# the estimated wire loads (cparasitic) come off the drawn core, whose extraction gives the real ones
+build/lvs/pump_core.spice: build/spice/pump_core.spice
+	@mkdir -p build/lvs
+	grep -v ' cparasitic ' $< > $@
+
+build/layout/pump_core.mag: layout/pump_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/pump_core.tcl > magic.log 2>&1
+	@! grep -iE 'error|must be at least|not found' build/layout/magic.log || { echo "magic: see build/layout/magic.log"; rm -f $@; exit 1; }
+	@test -f $@
+
+# picture of the drawn core (committed)
+layout_plot: build/layout/pump_core.mag
+	klayout -zz -r layout/render.py -rd gds=build/layout/pump_core.gds -rd png=doc/pump_core_layout.png
 
 # controller
 KIT_CELLS := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
