@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := pump_core clock_driver comparator divider park_switch
 CONFIG := signoff/medboost.toml
 
-.PHONY: all netlist synth layout layout_plot python check test wakeup settled clean
+.PHONY: all netlist synth layout layout_plot python check test wakeup settled crossings clean
 
 all: netlist synth layout
 
@@ -88,3 +88,7 @@ wakeup: all python
 	signoff sim $(CONFIG) wakeup --corner tt
 	$(PYTHON) scripts/plot_wakeup.py $(WAKE_RUN)/wakeup.txt build/wakeup_tt.png
 	@echo "plot: build/wakeup_tt.png"
+
+# block benches at the crossings of the ranges, outside CI; writes doc/crossings.rst (committed)
+crossings: all python
+	$(PYTHON) scripts/crossings.py 6

@@ -36,9 +36,13 @@ Operating point of the whole macro
 ----------------------------------
 
 The first whole-macro run found no operating point: gmin and source stepping failed and the
-transient fallback returned NaN on every node. The phase state of the clock driver has two stable
-DC solutions and the pump's flying nodes follow whichever is picked. The fixture sets a nodeset on
-the two phases in their reset state (p1 low, p2 high), and the operating point then converges.
+transient fallback returned NaN on every node. The phase state, the non-overlap latch and the
+comparator's output latch each have two stable solutions, and the pump's flying nodes float at DC.
+A nodeset on the two phases in their reset state (p1 low, p2 high) was tried first and let the
+phases converge, but not the latches. The benches that start in power-down now include a set of
+initial conditions (all pump nodes and VOUT at VDD, p1 low, the comparator latch reset), and the
+benches that start in regulation include the state of a settled tt run. gmin is 1e-11 S in every
+run, which took the last corner through.
 
 Isolation box stops the transient
 ---------------------------------
@@ -62,16 +66,6 @@ flying nodes. Stage outputs dip below their inputs by up to 0.85 V and the NMOS 
 0.9 V below their p-wells (the pump bench's vfwd_mv, 758 mV at fast_hot). Slower rising phase edges
 hold the n-well side to 0.44 V at tt but do nothing for the p-well side. The gap is still 1.3 to
 1.9 ns at the 10% points, and the row well_forward_bias is listed as missed.
-
-Operating point of the whole macro
-----------------------------------
-
-The first whole-macro run found no operating point: gmin and source stepping failed and the
-transient fallback returned NaN on every node. The phase state, the non-overlap latch and the
-comparator's output latch each have two stable solutions, and the pump's flying nodes float at DC.
-The benches that start in power-down include a set of initial conditions (all pump nodes and VOUT at
-VDD, p1 low, the comparator latch reset), and the benches that start in regulation include the
-state of a settled tt run. gmin is 1e-11 S in every run, which took the last corner through.
 
 Two packets for each droop
 --------------------------

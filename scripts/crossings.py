@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+# Runs the block benches once at the crossings of the specification's ranges and writes doc/crossings.rst
+# from signoff's own values.csv. Generated output; rerun with 'make crossings'.
+
+import csv
+import subprocess
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "build/crossings.toml"
+OUT = ROOT / "build/signoff/crossings"
+BENCHES = ["comparator", "divider", "pump", "powerdown"]
+
+# name, process, vdd, temp, rhigh, MIM, what it crosses
+CORNERS = [
+    ("slow_hot", "ss", 1.08, 85, None, None, "slow devices, low supply, hot"),
+    ("fast_lowv_hot", "ff", 1.08, 85, None, None, "fast devices at the low supply, hot"),
+    ("fast_cold", "ff", 1.32, 0, None, None, "fast devices, high supply, cold"),
+    ("slow_passives_fast", "ss", 1.08, 0, "bcs", "wcs", "slow_cold with low rhigh and high MIM"),
+    ("fast_passives_slow", "ff", 1.32, 85, "wcs", "bcs", "fast_hot with high rhigh and low MIM"),
+]
+
+
+def write_config():
+    lines = ['include = "signoff/medboost.toml"', 'name = "crossings"', ""]
+    for name, process, vdd, temp, res, cap, _ in CORNERS:
+        lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
+        lines += [f'res = "{res}"'] if res else []
+        lines += [f'cap = "{cap}"'] if cap else []
+        lines.append("")
+    CONFIG.parent.mkdir(parents=True, exist_ok=True)
+    CONFIG.write_text("\n".join(lines))
+
+
+def limits():
+    rows = {}
+    for path in [ROOT / "signoff/medboost.toml", ROOT / "signoff/medboost.limits.toml"]:
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            bound = " and ".join(f"{word} {row[key]}" for key, word in (("min", "at least"), ("max", "at most")) if key in row)
+            rows[row["name"]] = (bound, row.get("unit", ""), row.get("about", ""))
+    return rows
+
+
+def write_table(log):
+    values = defaultdict(dict)
+    with open(OUT / "spec/values.csv") as table:
+        for record in csv.DictReader(table):
+            corner, _, at = record["where"].partition(" ")
+            values[(record["row"], at)][corner] = (record["value"], record["netlist"])
+    bounds = limits()
+    names = [corner[0] for corner in CORNERS]
+    text = ["Corner crossings", "================", "",
+            "The block benches were run once at the crossings of the specification's ranges, outside CI, by",
+            "``make crossings`` (scripts/crossings.py, ``signoff sim`` on each bench at each corner). This file is",
+            "written by that script from signoff's values. The netlist column says what was simulated.", "",
+            ".. list-table::", "   :header-rows: 1", "", "   * - corner", "     - process", "     - VDD",
+            "     - temperature", "     - rhigh", "     - MIM", "     - crossing"]
+    for name, process, vdd, temp, res, cap, what in CORNERS:
+        text += [f"   * - {name}", f"     - {process}", f"     - {vdd} V", f"     - {temp} C",
+                 f"     - {res or 'typical'}", f"     - {cap or 'typical'}", f"     - {what}"]
+    text += ["", ".. list-table::", "   :header-rows: 1", "", "   * - row", "     - limit",
+             *[f"     - {name}" for name in names], "     - netlist"]
+    for (row, at), found in sorted(values.items()):
+        bound, unit, _ = bounds.get(row, ("", "", ""))
+        netlists = sorted({netlist for _, netlist in found.values()})
+        text += [f"   * - {row}" + (f" ({at})" if at else ""), f"     - {bound} {unit}".rstrip(),
+                 *[f"     - {found[name][0] if name in found else 'no value'}" for name in names],
+                 f"     - {', '.join(netlists)}"]
+    verdicts = [line for line in log.splitlines() if line.startswith("row ")]
+    text += ["", "signoff's own lines for each row:", ""] + [f"- {line}" for line in verdicts]
+    (ROOT / "doc/crossings.rst").write_text("\n".join(text) + "\n")
+
+
+def main():
+    write_config()
+    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *BENCHES, "--corner", ",".join(c[0] for c in CORNERS),
+               "--samples", "0", "-j", sys.argv[1] if len(sys.argv) > 1 else "4", "--out", str(OUT.relative_to(ROOT))]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (ROOT / "build/crossings.log").write_text(done.stdout + done.stderr)
+    print(done.stdout[-3000:])
+    if not (OUT / "spec/values.csv").is_file():
+        print("crossings: signoff wrote no values; see build/crossings.log", file=sys.stderr)
+        return 1
+    write_table(done.stdout)
+    return done.returncode
+
+
+if __name__ == "__main__":
+    sys.exit(main())
