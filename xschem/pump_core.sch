@@ -4,350 +4,386 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vin}
-C {devices/iopin.sym} -400 -560 0 0 {name=p2 lab=vout}
-C {devices/ipin.sym} -400 -520 0 0 {name=p3 lab=p1}
-C {devices/ipin.sym} -400 -480 0 0 {name=p4 lab=p2}
-C {devices/iopin.sym} -400 -440 0 0 {name=p5 lab=vss}
-T {stage 1} -60 -340 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -260 0 0 {name=M1
-l=0.45u
-w=16.0u
-ng=4
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 -290 0 1 {name=l1 sig_type=std_logic lab=a1}
-C {devices/lab_pin.sym} -20 -260 0 0 {name=l2 sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} 20 -230 0 1 {name=l3 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 20 -260 0 1 {name=l4 sig_type=std_logic lab=vin}
-T {16/0.45, packet settles before strobe} -60 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -260 0 0 {name=M2
+C {devices/iopin.sym} -280 -260 0 0 {name=p1 lab=vin}
+C {devices/iopin.sym} -280 -220 0 0 {name=p2 lab=vout}
+C {devices/ipin.sym} -280 -180 0 0 {name=p3 lab=p1}
+C {devices/ipin.sym} -280 -140 0 0 {name=p4 lab=p2}
+C {devices/iopin.sym} -280 -100 0 0 {name=p5 lab=vss}
+T {stage 1} 340 -300 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=M2
 l=0.45u
 w=40.0u
 ng=4
 m=1
 model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 -290 0 1 {name=l5 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 180 -260 0 0 {name=l6 sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} 220 -230 0 1 {name=l7 sig_type=std_logic lab=a1}
-C {devices/lab_pin.sym} 220 -260 0 1 {name=l8 sig_type=std_logic lab=v1}
-T {40/0.45, weak hv pmos, limits drain-well forward} 140 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -260 0 0 {name=M3
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=M1
 l=0.45u
 w=16.0u
 ng=4
 m=1
 model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 -290 0 1 {name=l9 sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} 380 -260 0 0 {name=l10 sig_type=std_logic lab=a1}
-C {devices/lab_pin.sym} 420 -230 0 1 {name=l11 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 420 -260 0 1 {name=l12 sig_type=std_logic lab=vin}
-T {matches path a} 340 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -260 0 0 {name=M4
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -100 0 1 {name=M4
 l=0.45u
 w=40.0u
 ng=4
 m=1
 model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 -290 0 1 {name=l13 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 580 -260 0 0 {name=l14 sig_type=std_logic lab=a1}
-C {devices/lab_pin.sym} 620 -230 0 1 {name=l15 sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} 620 -260 0 1 {name=l16 sig_type=std_logic lab=v1}
-T {matches path a} 540 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 -260 0 0 {name=CW11 model=cparasitic C=200f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -290 0 1 {name=lw11 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 800 -230 0 1 {name=lw12 sig_type=std_logic lab=v1}
-T {p-well to isolation, 20 x 14 um box, estimate} 740 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 -260 0 0 {name=CW12 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 900 -290 0 1 {name=lw13 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 900 -230 0 1 {name=lw14 sig_type=std_logic lab=vss}
-T {isolation to substrate, estimate} 840 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -260 0 0 {name=C1
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 100 0 1 {name=M3
+l=0.45u
+w=16.0u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+N 320 -70 320 -50 {lab=a1}
+N 320 -50 320 -20 {lab=a1}
+N 320 -20 320 70 {lab=a1}
+N 480 -70 480 -50 {lab=b1}
+N 480 -50 480 20 {lab=b1}
+N 480 20 480 70 {lab=b1}
+N 280 -100 260 -100 {lab=b1}
+N 280 100 260 100 {lab=b1}
+N 260 -100 260 20 {lab=b1}
+N 260 20 260 100 {lab=b1}
+N 520 -100 540 -100 {lab=a1}
+N 520 100 540 100 {lab=a1}
+N 540 -100 540 -20 {lab=a1}
+N 540 -20 540 100 {lab=a1}
+N 320 -20 540 -20 {lab=a1}
+N 480 20 260 20 {lab=b1}
+N 320 -130 320 -220 {lab=v1}
+N 480 -130 480 -220 {lab=v1}
+N 320 -100 360 -100 {lab=v1}
+N 360 -100 360 -220 {lab=v1}
+N 480 -100 440 -100 {lab=v1}
+N 440 -100 440 -220 {lab=v1}
+N 320 130 320 220 {lab=vin}
+N 480 130 480 220 {lab=vin}
+N 320 100 360 100 {lab=vin}
+N 360 100 360 220 {lab=vin}
+N 480 100 440 100 {lab=vin}
+N 440 100 440 220 {lab=vin}
+N 320 -50 140 -50 {lab=a1}
+N 140 -50 40 -50 {lab=a1}
+C {sg13g2_pr/cap_cmim.sym} 140 -20 0 0 {name=C1
 model=cap_cmim
 w=42.4e-6
 l=42.4e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -290 0 1 {name=l20 sig_type=std_logic lab=a1}
-C {devices/lab_pin.sym} 1000 -230 0 1 {name=l21 sig_type=std_logic lab=p1}
-T {2.7 pF, drive-limited packet at slow_cold} 940 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -260 0 0 {name=C2
+C {sg13g2_pr/cap_cpara.sym} 40 -20 0 0 {name=C5
+model=cparasitic
+C=8f
+spiceprefix=X}
+C {devices/lab_pin.sym} 40 -50 0 0 {name=l1 sig_type=std_logic lab=a1}
+C {devices/lab_pin.sym} 40 10 0 0 {name=l2 sig_type=std_logic lab=vss}
+N 140 10 140 60 {lab=p1}
+C {devices/lab_pin.sym} 140 60 0 0 {name=l3 sig_type=std_logic lab=p1}
+C {sg13g2_pr/cap_cpara.sym} 140 90 0 0 {name=C3
+model=cparasitic
+C=20f
+spiceprefix=X}
+C {devices/lab_pin.sym} 140 120 0 0 {name=l4 sig_type=std_logic lab=vss}
+N 480 -50 660 -50 {lab=b1}
+N 660 -50 760 -50 {lab=b1}
+C {sg13g2_pr/cap_cmim.sym} 660 -20 0 0 {name=C2
 model=cap_cmim
 w=42.4e-6
 l=42.4e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -290 0 1 {name=l22 sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} 1200 -230 0 1 {name=l23 sig_type=std_logic lab=p2}
-T {2.7 pF, matches path a} 1140 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 -260 0 0 {name=C3
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {devices/lab_pin.sym} 1400 -290 0 1 {name=l24 sig_type=std_logic lab=p1}
-C {devices/lab_pin.sym} 1400 -230 0 1 {name=l25 sig_type=std_logic lab=vss}
-T {metal5 plate to substrate, 1800 um2, estimate} 1340 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1570 -260 0 0 {name=C4
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {devices/lab_pin.sym} 1570 -290 0 1 {name=l26 sig_type=std_logic lab=p2}
-C {devices/lab_pin.sym} 1570 -230 0 1 {name=l27 sig_type=std_logic lab=vss}
-T {metal5 plate to substrate, estimate} 1510 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1740 -260 0 0 {name=C5
+C {sg13g2_pr/cap_cpara.sym} 760 -20 0 0 {name=C6
 model=cparasitic
 C=8f
 spiceprefix=X}
-C {devices/lab_pin.sym} 1740 -290 0 1 {name=l28 sig_type=std_logic lab=a1}
-C {devices/lab_pin.sym} 1740 -230 0 1 {name=l29 sig_type=std_logic lab=vss}
-T {plate to switches, 40 um, estimate} 1680 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1910 -260 0 0 {name=C6
+C {devices/lab_pin.sym} 760 -50 0 1 {name=l5 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 760 10 0 1 {name=l6 sig_type=std_logic lab=vss}
+N 660 10 660 60 {lab=p2}
+C {devices/lab_pin.sym} 660 60 0 1 {name=l7 sig_type=std_logic lab=p2}
+C {sg13g2_pr/cap_cpara.sym} 660 90 0 0 {name=C4
 model=cparasitic
-C=8f
+C=20f
 spiceprefix=X}
-C {devices/lab_pin.sym} 1910 -290 0 1 {name=l30 sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} 1910 -230 0 1 {name=l31 sig_type=std_logic lab=vss}
-T {plate to switches, 40 um, estimate} 1850 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2080 -260 0 0 {name=C7
+C {devices/lab_pin.sym} 660 120 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 860 0 2 0 {name=CW11 model=cparasitic C=200f spiceprefix=X}
+N 860 -30 860 -220 {lab=v1}
+N 860 30 860 220 {lab=vin}
+C {sg13g2_pr/cap_cpara.sym} 940 -190 0 0 {name=CW12 model=cparasitic C=50f spiceprefix=X}
+C {devices/lab_pin.sym} 940 -160 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1020 -190 0 0 {name=C7
 model=cparasitic
 C=50f
 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 -290 0 1 {name=l32 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 2080 -230 0 1 {name=l33 sig_type=std_logic lab=vss}
-T {wire and pmos n-well to substrate, estimate} 2020 -210 0 0 0.2 0.2 {}
-T {stage 2} -60 20 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M5
-l=0.45u
-w=16.0u
-ng=4
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 70 0 1 {name=l34 sig_type=std_logic lab=a2}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l35 sig_type=std_logic lab=b2}
-C {devices/lab_pin.sym} 20 130 0 1 {name=l36 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 20 100 0 1 {name=l37 sig_type=std_logic lab=v1}
-T {16/0.45, packet settles before strobe} -60 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 100 0 0 {name=M6
-l=0.45u
-w=40.0u
-ng=4
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 70 0 1 {name=l38 sig_type=std_logic lab=v2}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l39 sig_type=std_logic lab=b2}
-C {devices/lab_pin.sym} 220 130 0 1 {name=l40 sig_type=std_logic lab=a2}
-C {devices/lab_pin.sym} 220 100 0 1 {name=l41 sig_type=std_logic lab=v2}
-T {40/0.45, weak hv pmos, limits drain-well forward} 140 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=M7
-l=0.45u
-w=16.0u
-ng=4
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 70 0 1 {name=l42 sig_type=std_logic lab=b2}
-C {devices/lab_pin.sym} 380 100 0 0 {name=l43 sig_type=std_logic lab=a2}
-C {devices/lab_pin.sym} 420 130 0 1 {name=l44 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 420 100 0 1 {name=l45 sig_type=std_logic lab=v1}
-T {matches path a} 340 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 100 0 0 {name=M8
+C {devices/lab_pin.sym} 1020 -160 0 1 {name=l10 sig_type=std_logic lab=vss}
+N 240 -220 320 -220 {lab=v1}
+N 320 -220 360 -220 {lab=v1}
+N 360 -220 440 -220 {lab=v1}
+N 440 -220 480 -220 {lab=v1}
+N 480 -220 860 -220 {lab=v1}
+N 860 -220 940 -220 {lab=v1}
+N 940 -220 1020 -220 {lab=v1}
+N 240 220 320 220 {lab=vin}
+N 320 220 360 220 {lab=vin}
+N 360 220 440 220 {lab=vin}
+N 440 220 480 220 {lab=vin}
+N 480 220 860 220 {lab=vin}
+C {devices/lab_pin.sym} 240 -220 0 0 {name=l11 sig_type=std_logic lab=v1}
+T {pmos 40/0.45, n-well on the stage output} 240 -175 0 0 0.2 0.2 {}
+T {nmos 16/0.45, packet settles before the strobe} 240 160 0 0 0.2 0.2 {}
+T {2.7 pF, drive-limited packet at slow_cold} -40 -110 0 0 0.2 0.2 {}
+T {node to switches, 40 um, estimate} -40 -85 0 0 0.2 0.2 {}
+T {metal5 plate to substrate, estimate} 20 150 0 0 0.2 0.2 {}
+T {p-well to isolation,} 880 30 0 0 0.2 0.2 {}
+T {20 x 14 um box, estimate} 880 50 0 0 0.2 0.2 {}
+T {isolation, wire and n-well} 900 -125 0 0 0.2 0.2 {}
+T {to substrate, estimate} 900 -105 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 240 220 0 0 {name=l12 sig_type=std_logic lab=vin}
+T {stage 2} 1440 -300 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -100 0 0 {name=M6
 l=0.45u
 w=40.0u
 ng=4
 m=1
 model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 70 0 1 {name=l46 sig_type=std_logic lab=v2}
-C {devices/lab_pin.sym} 580 100 0 0 {name=l47 sig_type=std_logic lab=a2}
-C {devices/lab_pin.sym} 620 130 0 1 {name=l48 sig_type=std_logic lab=b2}
-C {devices/lab_pin.sym} 620 100 0 1 {name=l49 sig_type=std_logic lab=v2}
-T {matches path a} 540 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 100 0 0 {name=CW21 model=cparasitic C=200f spiceprefix=X}
-C {devices/lab_pin.sym} 800 70 0 1 {name=lw21 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 800 130 0 1 {name=lw22 sig_type=std_logic lab=v2}
-T {p-well to isolation, 20 x 14 um box, estimate} 740 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 100 0 0 {name=CW22 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 900 70 0 1 {name=lw23 sig_type=std_logic lab=v2}
-C {devices/lab_pin.sym} 900 130 0 1 {name=lw24 sig_type=std_logic lab=vss}
-T {isolation to substrate, estimate} 840 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 100 0 0 {name=C8
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 100 0 0 {name=M5
+l=0.45u
+w=16.0u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -100 0 1 {name=M8
+l=0.45u
+w=40.0u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 100 0 1 {name=M7
+l=0.45u
+w=16.0u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+N 1420 -70 1420 -50 {lab=a2}
+N 1420 -50 1420 -20 {lab=a2}
+N 1420 -20 1420 70 {lab=a2}
+N 1580 -70 1580 -50 {lab=b2}
+N 1580 -50 1580 20 {lab=b2}
+N 1580 20 1580 70 {lab=b2}
+N 1380 -100 1360 -100 {lab=b2}
+N 1380 100 1360 100 {lab=b2}
+N 1360 -100 1360 20 {lab=b2}
+N 1360 20 1360 100 {lab=b2}
+N 1620 -100 1640 -100 {lab=a2}
+N 1620 100 1640 100 {lab=a2}
+N 1640 -100 1640 -20 {lab=a2}
+N 1640 -20 1640 100 {lab=a2}
+N 1420 -20 1640 -20 {lab=a2}
+N 1580 20 1360 20 {lab=b2}
+N 1420 -130 1420 -220 {lab=v2}
+N 1580 -130 1580 -220 {lab=v2}
+N 1420 -100 1460 -100 {lab=v2}
+N 1460 -100 1460 -220 {lab=v2}
+N 1580 -100 1540 -100 {lab=v2}
+N 1540 -100 1540 -220 {lab=v2}
+N 1420 130 1420 220 {lab=v1}
+N 1580 130 1580 220 {lab=v1}
+N 1420 100 1460 100 {lab=v1}
+N 1460 100 1460 220 {lab=v1}
+N 1580 100 1540 100 {lab=v1}
+N 1540 100 1540 220 {lab=v1}
+N 1420 -50 1240 -50 {lab=a2}
+N 1240 -50 1140 -50 {lab=a2}
+C {sg13g2_pr/cap_cmim.sym} 1240 -20 0 0 {name=C8
 model=cap_cmim
 w=42.4e-6
 l=42.4e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 70 0 1 {name=l53 sig_type=std_logic lab=a2}
-C {devices/lab_pin.sym} 1000 130 0 1 {name=l54 sig_type=std_logic lab=p2}
-T {2.7 pF, drive-limited packet at slow_cold} 940 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 100 0 0 {name=C9
+C {sg13g2_pr/cap_cpara.sym} 1140 -20 0 0 {name=C12
+model=cparasitic
+C=8f
+spiceprefix=X}
+C {devices/lab_pin.sym} 1140 -50 0 0 {name=l13 sig_type=std_logic lab=a2}
+C {devices/lab_pin.sym} 1140 10 0 0 {name=l14 sig_type=std_logic lab=vss}
+N 1240 10 1240 60 {lab=p2}
+C {devices/lab_pin.sym} 1240 60 0 0 {name=l15 sig_type=std_logic lab=p2}
+C {sg13g2_pr/cap_cpara.sym} 1240 90 0 0 {name=C10
+model=cparasitic
+C=20f
+spiceprefix=X}
+C {devices/lab_pin.sym} 1240 120 0 0 {name=l16 sig_type=std_logic lab=vss}
+N 1580 -50 1760 -50 {lab=b2}
+N 1760 -50 1860 -50 {lab=b2}
+C {sg13g2_pr/cap_cmim.sym} 1760 -20 0 0 {name=C9
 model=cap_cmim
 w=42.4e-6
 l=42.4e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 70 0 1 {name=l55 sig_type=std_logic lab=b2}
-C {devices/lab_pin.sym} 1200 130 0 1 {name=l56 sig_type=std_logic lab=p1}
-T {2.7 pF, matches path a} 1140 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 100 0 0 {name=C10
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {devices/lab_pin.sym} 1400 70 0 1 {name=l57 sig_type=std_logic lab=p2}
-C {devices/lab_pin.sym} 1400 130 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {metal5 plate to substrate, 1800 um2, estimate} 1340 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1570 100 0 0 {name=C11
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {devices/lab_pin.sym} 1570 70 0 1 {name=l59 sig_type=std_logic lab=p1}
-C {devices/lab_pin.sym} 1570 130 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {metal5 plate to substrate, estimate} 1510 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1740 100 0 0 {name=C12
+C {sg13g2_pr/cap_cpara.sym} 1860 -20 0 0 {name=C13
 model=cparasitic
 C=8f
 spiceprefix=X}
-C {devices/lab_pin.sym} 1740 70 0 1 {name=l61 sig_type=std_logic lab=a2}
-C {devices/lab_pin.sym} 1740 130 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {plate to switches, 40 um, estimate} 1680 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1910 100 0 0 {name=C13
+C {devices/lab_pin.sym} 1860 -50 0 1 {name=l17 sig_type=std_logic lab=b2}
+C {devices/lab_pin.sym} 1860 10 0 1 {name=l18 sig_type=std_logic lab=vss}
+N 1760 10 1760 60 {lab=p1}
+C {devices/lab_pin.sym} 1760 60 0 1 {name=l19 sig_type=std_logic lab=p1}
+C {sg13g2_pr/cap_cpara.sym} 1760 90 0 0 {name=C11
 model=cparasitic
-C=8f
+C=20f
 spiceprefix=X}
-C {devices/lab_pin.sym} 1910 70 0 1 {name=l63 sig_type=std_logic lab=b2}
-C {devices/lab_pin.sym} 1910 130 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {plate to switches, 40 um, estimate} 1850 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2080 100 0 0 {name=C14
+C {devices/lab_pin.sym} 1760 120 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1960 0 2 0 {name=CW21 model=cparasitic C=200f spiceprefix=X}
+N 1960 -30 1960 -220 {lab=v2}
+N 1960 30 1960 220 {lab=v1}
+C {sg13g2_pr/cap_cpara.sym} 2040 -190 0 0 {name=CW22 model=cparasitic C=50f spiceprefix=X}
+C {devices/lab_pin.sym} 2040 -160 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2120 -190 0 0 {name=C14
 model=cparasitic
 C=50f
 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 70 0 1 {name=l65 sig_type=std_logic lab=v2}
-C {devices/lab_pin.sym} 2080 130 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {wire and pmos n-well to substrate, estimate} 2020 150 0 0 0.2 0.2 {}
-T {stage 3} -60 380 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 460 0 0 {name=M9
-l=0.45u
-w=16.0u
-ng=4
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l67 sig_type=std_logic lab=a3}
-C {devices/lab_pin.sym} -20 460 0 0 {name=l68 sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} 20 490 0 1 {name=l69 sig_type=std_logic lab=v2}
-C {devices/lab_pin.sym} 20 460 0 1 {name=l70 sig_type=std_logic lab=v2}
-T {16/0.45, packet settles before strobe} -60 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 460 0 0 {name=M10
-l=0.45u
-w=40.0u
-ng=4
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 430 0 1 {name=l71 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 180 460 0 0 {name=l72 sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} 220 490 0 1 {name=l73 sig_type=std_logic lab=a3}
-C {devices/lab_pin.sym} 220 460 0 1 {name=l74 sig_type=std_logic lab=vout}
-T {40/0.45, weak hv pmos, limits drain-well forward} 140 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 460 0 0 {name=M11
-l=0.45u
-w=16.0u
-ng=4
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 430 0 1 {name=l75 sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} 380 460 0 0 {name=l76 sig_type=std_logic lab=a3}
-C {devices/lab_pin.sym} 420 490 0 1 {name=l77 sig_type=std_logic lab=v2}
-C {devices/lab_pin.sym} 420 460 0 1 {name=l78 sig_type=std_logic lab=v2}
-T {matches path a} 340 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 460 0 0 {name=M12
+C {devices/lab_pin.sym} 2120 -160 0 1 {name=l22 sig_type=std_logic lab=vss}
+N 1340 -220 1420 -220 {lab=v2}
+N 1420 -220 1460 -220 {lab=v2}
+N 1460 -220 1540 -220 {lab=v2}
+N 1540 -220 1580 -220 {lab=v2}
+N 1580 -220 1960 -220 {lab=v2}
+N 1960 -220 2040 -220 {lab=v2}
+N 2040 -220 2120 -220 {lab=v2}
+N 1340 220 1420 220 {lab=v1}
+N 1420 220 1460 220 {lab=v1}
+N 1460 220 1540 220 {lab=v1}
+N 1540 220 1580 220 {lab=v1}
+N 1580 220 1960 220 {lab=v1}
+C {devices/lab_pin.sym} 1340 -220 0 0 {name=l23 sig_type=std_logic lab=v2}
+C {devices/lab_pin.sym} 1340 220 0 0 {name=l24 sig_type=std_logic lab=v1}
+T {stage 3} 2540 -300 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -100 0 0 {name=M10
 l=0.45u
 w=40.0u
 ng=4
 m=1
 model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 430 0 1 {name=l79 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 580 460 0 0 {name=l80 sig_type=std_logic lab=a3}
-C {devices/lab_pin.sym} 620 490 0 1 {name=l81 sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} 620 460 0 1 {name=l82 sig_type=std_logic lab=vout}
-T {matches path a} 540 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 460 0 0 {name=CW31 model=cparasitic C=200f spiceprefix=X}
-C {devices/lab_pin.sym} 800 430 0 1 {name=lw31 sig_type=std_logic lab=v2}
-C {devices/lab_pin.sym} 800 490 0 1 {name=lw32 sig_type=std_logic lab=vout}
-T {p-well to isolation, 20 x 14 um box, estimate} 740 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 460 0 0 {name=CW32 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 900 430 0 1 {name=lw33 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 900 490 0 1 {name=lw34 sig_type=std_logic lab=vss}
-T {isolation to substrate, estimate} 840 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 460 0 0 {name=C15
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 100 0 0 {name=M9
+l=0.45u
+w=16.0u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -100 0 1 {name=M12
+l=0.45u
+w=40.0u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 100 0 1 {name=M11
+l=0.45u
+w=16.0u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+N 2520 -70 2520 -50 {lab=a3}
+N 2520 -50 2520 -20 {lab=a3}
+N 2520 -20 2520 70 {lab=a3}
+N 2680 -70 2680 -50 {lab=b3}
+N 2680 -50 2680 20 {lab=b3}
+N 2680 20 2680 70 {lab=b3}
+N 2480 -100 2460 -100 {lab=b3}
+N 2480 100 2460 100 {lab=b3}
+N 2460 -100 2460 20 {lab=b3}
+N 2460 20 2460 100 {lab=b3}
+N 2720 -100 2740 -100 {lab=a3}
+N 2720 100 2740 100 {lab=a3}
+N 2740 -100 2740 -20 {lab=a3}
+N 2740 -20 2740 100 {lab=a3}
+N 2520 -20 2740 -20 {lab=a3}
+N 2680 20 2460 20 {lab=b3}
+N 2520 -130 2520 -220 {lab=vout}
+N 2680 -130 2680 -220 {lab=vout}
+N 2520 -100 2560 -100 {lab=vout}
+N 2560 -100 2560 -220 {lab=vout}
+N 2680 -100 2640 -100 {lab=vout}
+N 2640 -100 2640 -220 {lab=vout}
+N 2520 130 2520 220 {lab=v2}
+N 2680 130 2680 220 {lab=v2}
+N 2520 100 2560 100 {lab=v2}
+N 2560 100 2560 220 {lab=v2}
+N 2680 100 2640 100 {lab=v2}
+N 2640 100 2640 220 {lab=v2}
+N 2520 -50 2340 -50 {lab=a3}
+N 2340 -50 2240 -50 {lab=a3}
+C {sg13g2_pr/cap_cmim.sym} 2340 -20 0 0 {name=C15
 model=cap_cmim
 w=42.4e-6
 l=42.4e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 430 0 1 {name=l86 sig_type=std_logic lab=a3}
-C {devices/lab_pin.sym} 1000 490 0 1 {name=l87 sig_type=std_logic lab=p1}
-T {2.7 pF, drive-limited packet at slow_cold} 940 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 460 0 0 {name=C16
+C {sg13g2_pr/cap_cpara.sym} 2240 -20 0 0 {name=C19
+model=cparasitic
+C=8f
+spiceprefix=X}
+C {devices/lab_pin.sym} 2240 -50 0 0 {name=l25 sig_type=std_logic lab=a3}
+C {devices/lab_pin.sym} 2240 10 0 0 {name=l26 sig_type=std_logic lab=vss}
+N 2340 10 2340 60 {lab=p1}
+C {devices/lab_pin.sym} 2340 60 0 0 {name=l27 sig_type=std_logic lab=p1}
+C {sg13g2_pr/cap_cpara.sym} 2340 90 0 0 {name=C17
+model=cparasitic
+C=20f
+spiceprefix=X}
+C {devices/lab_pin.sym} 2340 120 0 0 {name=l28 sig_type=std_logic lab=vss}
+N 2680 -50 2860 -50 {lab=b3}
+N 2860 -50 2960 -50 {lab=b3}
+C {sg13g2_pr/cap_cmim.sym} 2860 -20 0 0 {name=C16
 model=cap_cmim
 w=42.4e-6
 l=42.4e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 430 0 1 {name=l88 sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} 1200 490 0 1 {name=l89 sig_type=std_logic lab=p2}
-T {2.7 pF, matches path a} 1140 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 460 0 0 {name=C17
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {devices/lab_pin.sym} 1400 430 0 1 {name=l90 sig_type=std_logic lab=p1}
-C {devices/lab_pin.sym} 1400 490 0 1 {name=l91 sig_type=std_logic lab=vss}
-T {metal5 plate to substrate, 1800 um2, estimate} 1340 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1570 460 0 0 {name=C18
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {devices/lab_pin.sym} 1570 430 0 1 {name=l92 sig_type=std_logic lab=p2}
-C {devices/lab_pin.sym} 1570 490 0 1 {name=l93 sig_type=std_logic lab=vss}
-T {metal5 plate to substrate, estimate} 1510 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1740 460 0 0 {name=C19
+C {sg13g2_pr/cap_cpara.sym} 2960 -20 0 0 {name=C20
 model=cparasitic
 C=8f
 spiceprefix=X}
-C {devices/lab_pin.sym} 1740 430 0 1 {name=l94 sig_type=std_logic lab=a3}
-C {devices/lab_pin.sym} 1740 490 0 1 {name=l95 sig_type=std_logic lab=vss}
-T {plate to switches, 40 um, estimate} 1680 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1910 460 0 0 {name=C20
+C {devices/lab_pin.sym} 2960 -50 0 1 {name=l29 sig_type=std_logic lab=b3}
+C {devices/lab_pin.sym} 2960 10 0 1 {name=l30 sig_type=std_logic lab=vss}
+N 2860 10 2860 60 {lab=p2}
+C {devices/lab_pin.sym} 2860 60 0 1 {name=l31 sig_type=std_logic lab=p2}
+C {sg13g2_pr/cap_cpara.sym} 2860 90 0 0 {name=C18
 model=cparasitic
-C=8f
+C=20f
 spiceprefix=X}
-C {devices/lab_pin.sym} 1910 430 0 1 {name=l96 sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} 1910 490 0 1 {name=l97 sig_type=std_logic lab=vss}
-T {plate to switches, 40 um, estimate} 1850 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2080 460 0 0 {name=C21
+C {devices/lab_pin.sym} 2860 120 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3060 0 2 0 {name=CW31 model=cparasitic C=200f spiceprefix=X}
+N 3060 -30 3060 -220 {lab=vout}
+N 3060 30 3060 220 {lab=v2}
+C {sg13g2_pr/cap_cpara.sym} 3140 -190 0 0 {name=CW32 model=cparasitic C=50f spiceprefix=X}
+C {devices/lab_pin.sym} 3140 -160 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3220 -190 0 0 {name=C21
 model=cparasitic
 C=50f
 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 430 0 1 {name=l98 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 2080 490 0 1 {name=l99 sig_type=std_logic lab=vss}
-T {wire and pmos n-well to substrate, estimate} 2020 510 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3220 -160 0 1 {name=l34 sig_type=std_logic lab=vss}
+N 2440 -220 2520 -220 {lab=vout}
+N 2520 -220 2560 -220 {lab=vout}
+N 2560 -220 2640 -220 {lab=vout}
+N 2640 -220 2680 -220 {lab=vout}
+N 2680 -220 3060 -220 {lab=vout}
+N 3060 -220 3140 -220 {lab=vout}
+N 3140 -220 3220 -220 {lab=vout}
+N 2440 220 2520 220 {lab=v2}
+N 2520 220 2560 220 {lab=v2}
+N 2560 220 2640 220 {lab=v2}
+N 2640 220 2680 220 {lab=v2}
+N 2680 220 3060 220 {lab=v2}
+C {devices/lab_pin.sym} 2440 -220 0 0 {name=l35 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 2440 220 0 0 {name=l36 sig_type=std_logic lab=v2}
