@@ -7,18 +7,22 @@ parasitic bipolars of the pump switches at the forward-bias limit
 * gain at the same bias stands in for both.
 .param vfwd=0.4
 
+* wells at a stage node, taken as vdd
+vwell well 0 {vdd}
+
 * pmos drain, 7.6 um2 and 41.5 um
-vp anode_p 0 {vfwd}
-xdp anode_p 0 dpantenna l=20.38u w=0.373u
+vp anode_p well {vfwd}
+xdp anode_p well dpantenna l=20.38u w=0.373u
 
 * nmos drain, 3.04 um2 and 17.5 um
-vn 0 cathode_n {vfwd}
-xdn 0 cathode_n dantenna l=8.40u w=0.362u
+vn well cathode_n {vfwd}
+xdn well cathode_n dantenna l=8.40u w=0.362u
 
-* reference gain, emitter-base at vfwd and collector at the base
-vq emitter 0 {vfwd}
-vqc collector 0 0
-xq collector 0 emitter pnpMPA
+* reference gain, emitter-base at vfwd and the collector at the base, so that no collector
+* leakage hides the small collector current of a cold run
+vq emitter well {vfwd}
+vqc collector well 0
+xq collector well emitter pnpMPA
 
 .op
 
