@@ -4,217 +4,266 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -440 -600 0 0 {name=p1 lab=inp}
-C {ipin.sym} -440 -560 0 0 {name=p2 lab=inn}
-C {ipin.sym} -440 -520 0 0 {name=p3 lab=strobe}
-C {opin.sym} -440 -480 0 0 {name=p4 lab=out}
-C {iopin.sym} -440 -440 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -440 -400 0 0 {name=p6 lab=vss}
-T {input filter} -200 -660 0 0 0.35 0.35 {}
-C {sg13g2_pr/rppd.sym} -200 -540 0 0 {name=R1 w=0.5e-6 l=42.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -200 -570 0 0 {name=l1 lab=inp}
-C {lab_pin.sym} -200 -510 0 0 {name=l2 lab=gp}
-T {22 kohm, 6.6 ns with c1} -260 -495 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -60 -540 0 0 {name=R2 w=0.5e-6 l=42.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -60 -570 0 0 {name=l3 lab=inn}
-C {lab_pin.sym} -60 -510 0 0 {name=l4 lab=gn}
-T {matches r1} -120 -495 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 80 -540 0 0 {name=C1 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 80 -570 0 0 {name=l5 lab=gp}
-C {lab_pin.sym} 80 -510 0 0 {name=l6 lab=vss}
-T {kickback stays common mode} 20 -495 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 220 -540 0 0 {name=C2 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 220 -570 0 0 {name=l7 lab=gn}
-C {lab_pin.sym} 220 -510 0 0 {name=l8 lab=vss}
-T {matches c1} 160 -495 0 0 0.2 0.2 {}
-T {input pair and clock switches} -200 -400 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -300 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 -330 0 1 {name=l9 lab=dp}
-C {lab_pin.sym} -180 -270 0 1 {name=l10 lab=sp}
-C {lab_pin.sym} -220 -300 0 0 {name=l11 lab=strobe}
-C {lab_pin.sym} -180 -300 0 1 {name=l12 lab=vss}
-T {strong, keeps m5 share low} -260 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 -300 0 0 {name=M2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -40 -330 0 1 {name=l13 lab=dn}
-C {lab_pin.sym} -40 -270 0 1 {name=l14 lab=sn}
-C {lab_pin.sym} -80 -300 0 0 {name=l15 lab=strobe}
-C {lab_pin.sym} -40 -300 0 1 {name=l16 lab=vss}
-T {matches m1} -120 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 -300 0 0 {name=M3 l=1.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 -330 0 1 {name=l17 lab=sp}
-C {lab_pin.sym} 100 -270 0 1 {name=l18 lab=vss}
-C {lab_pin.sym} 60 -300 0 0 {name=l19 lab=gp}
-C {lab_pin.sym} 100 -300 0 1 {name=l20 lab=vss}
-T {3 um2, 3.2 mv pair sigma} 20 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 -300 0 0 {name=M4 l=1.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 -330 0 1 {name=l21 lab=sn}
-C {lab_pin.sym} 240 -270 0 1 {name=l22 lab=vss}
-C {lab_pin.sym} 200 -300 0 0 {name=l23 lab=gn}
-C {lab_pin.sym} 240 -300 0 1 {name=l24 lab=vss}
-T {matches m3} 160 -255 0 0 0.2 0.2 {}
-T {regeneration} -200 -200 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -100 0 0 {name=M5 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 -130 0 1 {name=l25 lab=lp}
-C {lab_pin.sym} -180 -70 0 1 {name=l26 lab=dp}
-C {lab_pin.sym} -220 -100 0 0 {name=l27 lab=ln}
-C {lab_pin.sym} -180 -100 0 1 {name=l28 lab=vss}
-T {1.5 um2, 2.4 mv share} -260 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 -100 0 0 {name=M6 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -40 -130 0 1 {name=l29 lab=ln}
-C {lab_pin.sym} -40 -70 0 1 {name=l30 lab=dn}
-C {lab_pin.sym} -80 -100 0 0 {name=l31 lab=lp}
-C {lab_pin.sym} -40 -100 0 1 {name=l32 lab=vss}
-T {matches m5} -120 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 -100 0 0 {name=M7 l=0.75u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 100 -130 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 100 -70 0 1 {name=l34 lab=lp}
-C {lab_pin.sym} 60 -100 0 0 {name=l35 lab=ln}
-C {lab_pin.sym} 100 -100 0 1 {name=l36 lab=vdd}
-T {holds common mode over 0.4 v} 20 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 -100 0 0 {name=M8 l=0.75u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 -130 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 240 -70 0 1 {name=l38 lab=ln}
-C {lab_pin.sym} 200 -100 0 0 {name=l39 lab=lp}
-C {lab_pin.sym} 240 -100 0 1 {name=l40 lab=vdd}
-T {matches m7} 160 -55 0 0 0.2 0.2 {}
-T {precharge and equalising} -200 0 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 100 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 70 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} -180 130 0 1 {name=l42 lab=lp}
-C {lab_pin.sym} -220 100 0 0 {name=l43 lab=strobe}
-C {lab_pin.sym} -180 100 0 1 {name=l44 lab=vdd}
-T {fast enough, small} -260 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 100 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -40 70 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} -40 130 0 1 {name=l46 lab=ln}
-C {lab_pin.sym} -80 100 0 0 {name=l47 lab=strobe}
-C {lab_pin.sym} -40 100 0 1 {name=l48 lab=vdd}
-T {matches m9} -120 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 100 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 100 70 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 100 130 0 1 {name=l50 lab=dp}
-C {lab_pin.sym} 60 100 0 0 {name=l51 lab=strobe}
-C {lab_pin.sym} 100 100 0 1 {name=l52 lab=vdd}
-T {fast enough, small} 20 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 100 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 70 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 240 130 0 1 {name=l54 lab=dn}
-C {lab_pin.sym} 200 100 0 0 {name=l55 lab=strobe}
-C {lab_pin.sym} 240 100 0 1 {name=l56 lab=vdd}
-T {matches m11} 160 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 100 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 70 0 1 {name=l57 lab=dn}
-C {lab_pin.sym} 380 130 0 1 {name=l58 lab=dp}
-C {lab_pin.sym} 340 100 0 0 {name=l59 lab=strobe}
-C {lab_pin.sym} 380 100 0 1 {name=l60 lab=vdd}
-T {same precharge either way} 300 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 70 0 1 {name=l61 lab=ln}
-C {lab_pin.sym} 520 130 0 1 {name=l62 lab=lp}
-C {lab_pin.sym} 480 100 0 0 {name=l63 lab=strobe}
-C {lab_pin.sym} 520 100 0 1 {name=l64 lab=vdd}
-T {same precharge either way} 440 145 0 0 0.2 0.2 {}
-T {low-threshold buffers} -200 200 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 300 0 0 {name=M15 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 270 0 1 {name=l65 lab=vdd}
-C {lab_pin.sym} -180 330 0 1 {name=l66 lab=set}
-C {lab_pin.sym} -220 300 0 0 {name=l67 lab=lp}
-C {lab_pin.sym} -180 300 0 1 {name=l68 lab=vdd}
-T {weak, trips near 0.3 v} -260 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 400 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 370 0 1 {name=l69 lab=set}
-C {lab_pin.sym} -180 430 0 1 {name=l70 lab=vss}
-C {lab_pin.sym} -220 400 0 0 {name=l71 lab=lp}
-C {lab_pin.sym} -180 400 0 1 {name=l72 lab=vss}
-T {strong} -260 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 300 0 0 {name=M17 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -40 270 0 1 {name=l73 lab=vdd}
-C {lab_pin.sym} -40 330 0 1 {name=l74 lab=reset}
-C {lab_pin.sym} -80 300 0 0 {name=l75 lab=ln}
-C {lab_pin.sym} -40 300 0 1 {name=l76 lab=vdd}
-T {matches m15} -120 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 400 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -40 370 0 1 {name=l77 lab=reset}
-C {lab_pin.sym} -40 430 0 1 {name=l78 lab=vss}
-C {lab_pin.sym} -80 400 0 0 {name=l79 lab=ln}
-C {lab_pin.sym} -40 400 0 1 {name=l80 lab=vss}
-T {matches m16} -120 445 0 0 0.2 0.2 {}
-T {nor latch} 80 200 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 260 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 100 230 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} 100 290 0 1 {name=l82 lab=na}
-C {lab_pin.sym} 60 260 0 0 {name=l83 lab=reset}
-C {lab_pin.sym} 100 260 0 1 {name=l84 lab=vdd}
-T {stacked pull-up} 20 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 340 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 100 310 0 1 {name=l85 lab=na}
-C {lab_pin.sym} 100 370 0 1 {name=l86 lab=q}
-C {lab_pin.sym} 60 340 0 0 {name=l87 lab=qb}
-C {lab_pin.sym} 100 340 0 1 {name=l88 lab=vdd}
-T {stacked pull-up} 20 385 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 440 0 0 {name=M21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 410 0 1 {name=l89 lab=q}
-C {lab_pin.sym} 100 470 0 1 {name=l90 lab=vss}
-C {lab_pin.sym} 60 440 0 0 {name=l91 lab=reset}
-C {lab_pin.sym} 100 440 0 1 {name=l92 lab=vss}
-T {small} 20 485 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 520 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 490 0 1 {name=l93 lab=q}
-C {lab_pin.sym} 100 550 0 1 {name=l94 lab=vss}
-C {lab_pin.sym} 60 520 0 0 {name=l95 lab=qb}
-C {lab_pin.sym} 100 520 0 1 {name=l96 lab=vss}
-T {small} 20 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 260 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 230 0 1 {name=l97 lab=vdd}
-C {lab_pin.sym} 240 290 0 1 {name=l98 lab=nb}
-C {lab_pin.sym} 200 260 0 0 {name=l99 lab=set}
-C {lab_pin.sym} 240 260 0 1 {name=l100 lab=vdd}
-T {stacked pull-up} 160 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 340 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 310 0 1 {name=l101 lab=nb}
-C {lab_pin.sym} 240 370 0 1 {name=l102 lab=qb}
-C {lab_pin.sym} 200 340 0 0 {name=l103 lab=q}
-C {lab_pin.sym} 240 340 0 1 {name=l104 lab=vdd}
-T {stacked pull-up} 160 385 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 440 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 410 0 1 {name=l105 lab=qb}
-C {lab_pin.sym} 240 470 0 1 {name=l106 lab=vss}
-C {lab_pin.sym} 200 440 0 0 {name=l107 lab=set}
-C {lab_pin.sym} 240 440 0 1 {name=l108 lab=vss}
-T {small} 160 485 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 520 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 490 0 1 {name=l109 lab=qb}
-C {lab_pin.sym} 240 550 0 1 {name=l110 lab=vss}
-C {lab_pin.sym} 200 520 0 0 {name=l111 lab=q}
-C {lab_pin.sym} 240 520 0 1 {name=l112 lab=vss}
-T {small} 160 565 0 0 0.2 0.2 {}
-T {output} 360 200 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 300 0 0 {name=M27 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 270 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 380 330 0 1 {name=l114 lab=out}
-C {lab_pin.sym} 340 300 0 0 {name=l115 lab=qb}
-C {lab_pin.sym} 380 300 0 1 {name=l116 lab=vdd}
-T {10 ff load and wire} 300 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 400 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 370 0 1 {name=l117 lab=out}
-C {lab_pin.sym} 380 430 0 1 {name=l118 lab=vss}
-C {lab_pin.sym} 340 400 0 0 {name=l119 lab=qb}
-C {lab_pin.sym} 380 400 0 1 {name=l120 lab=vss}
-T {10 ff load and wire} 300 445 0 0 0.2 0.2 {}
-T {wire loads, estimates} 500 -660 0 0 0.35 0.35 {}
-C {sg13g2_pr/cap_cpara.sym} 500 -540 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 500 -570 0 0 {name=l121 lab=strobe}
-C {lab_pin.sym} 500 -510 0 0 {name=l122 lab=vss}
-T {strobe route} 440 -495 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 -540 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 640 -570 0 0 {name=l123 lab=out}
-C {lab_pin.sym} 640 -510 0 0 {name=l124 lab=vss}
-T {route to the controller} 580 -495 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 -340 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 -370 0 0 {name=l125 lab=inp}
-C {lab_pin.sym} 500 -310 0 0 {name=l126 lab=vss}
-T {route from the tap} 440 -295 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 -340 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 640 -370 0 0 {name=l127 lab=inn}
-C {lab_pin.sym} 640 -310 0 0 {name=l128 lab=vss}
-T {route from vref} 580 -295 0 0 0.2 0.2 {}
+N 80 -640 80 -590 {lab=vdd}
+N 80 -530 80 -450 {lab=lp}
+N 80 -390 80 -330 {lab=dp}
+N 80 -270 80 -210 {lab=sp}
+N 80 -150 80 -60 {lab=vss}
+N 320 -640 320 -590 {lab=vdd}
+N 320 -530 320 -450 {lab=ln}
+N 320 -390 320 -330 {lab=dn}
+N 320 -270 320 -210 {lab=sn}
+N 320 -150 320 -60 {lab=vss}
+N 80 -560 60 -560 {lab=vdd}
+N 60 -560 60 -590 {lab=vdd}
+N 60 -590 80 -590 {lab=vdd}
+N 320 -560 340 -560 {lab=vdd}
+N 340 -560 340 -590 {lab=vdd}
+N 340 -590 320 -590 {lab=vdd}
+N 80 -180 100 -180 {lab=vss}
+N 100 -180 100 -150 {lab=vss}
+N 100 -150 80 -150 {lab=vss}
+N 320 -180 300 -180 {lab=vss}
+N 300 -180 300 -150 {lab=vss}
+N 300 -150 320 -150 {lab=vss}
+N 80 -420 60 -420 {lab=vss}
+N 320 -420 340 -420 {lab=vss}
+N 80 -300 100 -300 {lab=vss}
+N 320 -300 300 -300 {lab=vss}
+N 120 -560 150 -560 {lab=ln}
+N 150 -560 150 -420 {lab=ln}
+N 150 -420 120 -420 {lab=ln}
+N 280 -560 250 -560 {lab=lp}
+N 250 -560 250 -420 {lab=lp}
+N 250 -420 280 -420 {lab=lp}
+N 80 -490 250 -490 {lab=lp}
+N 150 -470 320 -470 {lab=ln}
+N -20 -640 -20 -570 {lab=vdd}
+N -20 -540 0 -540 {lab=vdd}
+N 0 -540 0 -570 {lab=vdd}
+N 0 -570 -20 -570 {lab=vdd}
+N 420 -640 420 -570 {lab=vdd}
+N 420 -540 400 -540 {lab=vdd}
+N 400 -540 400 -570 {lab=vdd}
+N 400 -570 420 -570 {lab=vdd}
+N -20 -510 80 -510 {lab=lp}
+N 420 -510 320 -510 {lab=ln}
+N -140 -640 -140 -420 {lab=vdd}
+N -140 -390 -120 -390 {lab=vdd}
+N -120 -390 -120 -420 {lab=vdd}
+N -120 -420 -140 -420 {lab=vdd}
+N 540 -640 540 -420 {lab=vdd}
+N 540 -390 520 -390 {lab=vdd}
+N 520 -390 520 -420 {lab=vdd}
+N 520 -420 540 -420 {lab=vdd}
+N -140 -360 80 -360 {lab=dp}
+N 540 -360 320 -360 {lab=dn}
+N 80 -350 170 -350 {lab=dp}
+N 230 -350 320 -350 {lab=dn}
+N 200 -350 200 -330 {lab=vdd}
+N 150 -560 150 -600 {lab=ln}
+N 150 -600 170 -600 {lab=ln}
+N 230 -600 250 -600 {lab=lp}
+N 250 -600 250 -560 {lab=lp}
+N 200 -600 200 -640 {lab=vdd}
+N 200 -560 200 -545 {lab=strobe}
+N 200 -390 200 -400 {lab=strobe}
+N -60 -540 -80 -540 {lab=strobe}
+N -180 -390 -200 -390 {lab=strobe}
+N 40 -300 20 -300 {lab=strobe}
+N 460 -540 480 -540 {lab=strobe}
+N 580 -390 600 -390 {lab=strobe}
+N 360 -300 380 -300 {lab=strobe}
+N -200 -180 -90 -180 {lab=inp}
+N -30 -180 40 -180 {lab=gp}
+N 600 -180 490 -180 {lab=inn}
+N 430 -180 360 -180 {lab=gn}
+N 780 -640 780 -590 {lab=vdd}
+N 780 -560 800 -560 {lab=vdd}
+N 800 -560 800 -590 {lab=vdd}
+N 800 -590 780 -590 {lab=vdd}
+N 780 -150 780 -60 {lab=vss}
+N 780 -180 800 -180 {lab=vss}
+N 800 -180 800 -150 {lab=vss}
+N 800 -150 780 -150 {lab=vss}
+N 780 -530 780 -210 {lab=set}
+N 740 -560 720 -560 {lab=lp}
+N 720 -560 720 -180 {lab=lp}
+N 720 -180 740 -180 {lab=lp}
+N 720 -370 700 -370 {lab=lp}
+N 780 -370 820 -370 {lab=set}
+N 960 -640 960 -590 {lab=vdd}
+N 960 -560 980 -560 {lab=vdd}
+N 980 -560 980 -590 {lab=vdd}
+N 980 -590 960 -590 {lab=vdd}
+N 960 -150 960 -60 {lab=vss}
+N 960 -180 980 -180 {lab=vss}
+N 980 -180 980 -150 {lab=vss}
+N 980 -150 960 -150 {lab=vss}
+N 960 -530 960 -210 {lab=reset}
+N 920 -560 900 -560 {lab=ln}
+N 900 -560 900 -180 {lab=ln}
+N 900 -180 920 -180 {lab=ln}
+N 900 -370 880 -370 {lab=ln}
+N 960 -370 1000 -370 {lab=reset}
+N 1180 -640 1180 -590 {lab=vdd}
+N 1180 -530 1180 -490 {lab=na}
+N 1180 -430 1180 -210 {lab=q}
+N 1180 -250 1300 -250 {lab=q}
+N 1300 -250 1300 -210 {lab=q}
+N 1180 -150 1180 -60 {lab=vss}
+N 1300 -150 1300 -60 {lab=vss}
+N 1180 -560 1200 -560 {lab=vdd}
+N 1200 -560 1200 -590 {lab=vdd}
+N 1200 -590 1180 -590 {lab=vdd}
+N 1180 -460 1160 -460 {lab=vdd}
+N 1180 -180 1200 -180 {lab=vss}
+N 1200 -180 1200 -150 {lab=vss}
+N 1200 -150 1180 -150 {lab=vss}
+N 1300 -180 1320 -180 {lab=vss}
+N 1320 -180 1320 -150 {lab=vss}
+N 1320 -150 1300 -150 {lab=vss}
+N 1140 -560 1120 -560 {lab=reset}
+N 1120 -560 1120 -180 {lab=reset}
+N 1120 -180 1140 -180 {lab=reset}
+N 1120 -370 1100 -370 {lab=reset}
+N 1220 -460 1240 -460 {lab=qb}
+N 1260 -180 1240 -180 {lab=qb}
+N 1180 -370 1220 -370 {lab=q}
+N 1440 -640 1440 -590 {lab=vdd}
+N 1440 -530 1440 -490 {lab=nb}
+N 1440 -430 1440 -210 {lab=qb}
+N 1440 -250 1560 -250 {lab=qb}
+N 1560 -250 1560 -210 {lab=qb}
+N 1440 -150 1440 -60 {lab=vss}
+N 1560 -150 1560 -60 {lab=vss}
+N 1440 -560 1460 -560 {lab=vdd}
+N 1460 -560 1460 -590 {lab=vdd}
+N 1460 -590 1440 -590 {lab=vdd}
+N 1440 -460 1420 -460 {lab=vdd}
+N 1440 -180 1460 -180 {lab=vss}
+N 1460 -180 1460 -150 {lab=vss}
+N 1460 -150 1440 -150 {lab=vss}
+N 1560 -180 1580 -180 {lab=vss}
+N 1580 -180 1580 -150 {lab=vss}
+N 1580 -150 1560 -150 {lab=vss}
+N 1400 -560 1380 -560 {lab=set}
+N 1380 -560 1380 -180 {lab=set}
+N 1380 -180 1400 -180 {lab=set}
+N 1380 -370 1360 -370 {lab=set}
+N 1480 -460 1500 -460 {lab=q}
+N 1520 -180 1500 -180 {lab=q}
+N 1440 -370 1480 -370 {lab=qb}
+N 1720 -640 1720 -590 {lab=vdd}
+N 1720 -560 1740 -560 {lab=vdd}
+N 1740 -560 1740 -590 {lab=vdd}
+N 1740 -590 1720 -590 {lab=vdd}
+N 1720 -150 1720 -60 {lab=vss}
+N 1720 -180 1740 -180 {lab=vss}
+N 1740 -180 1740 -150 {lab=vss}
+N 1740 -150 1720 -150 {lab=vss}
+N 1720 -530 1720 -210 {lab=out}
+N 1680 -560 1660 -560 {lab=qb}
+N 1660 -560 1660 -180 {lab=qb}
+N 1660 -180 1680 -180 {lab=qb}
+N 1660 -370 1640 -370 {lab=qb}
+N 1720 -370 1820 -370 {lab=out}
+N 1780 -310 1780 -60 {lab=vss}
+N -300 -600 -260 -600 {lab=strobe}
+N -260 -540 -260 -60 {lab=vss}
+N -300 -640 1820 -640 {lab=vdd}
+N -300 -60 1820 -60 {lab=vss}
+T {input pair m3, m4: 3 um2, 3.2 mv pair sigma. a larger pair shares more triode channel charge onto dp at each strobe, so the latch share grows} -250 -40 0 0 0.2 0.2 {}
+T {latch nmos m5, m6: 1.5 um2, input-referred about 0.45 of its mismatch. latch pmos m7, m8: 0.375 um2, about 0.1} -250 -25 0 0 0.2 0.2 {}
+T {precharge, fast enough and small} -300 -470 0 0 0.2 0.2 {}
+T {strong, keeps the latch share low} -60 -330 0 0 0.2 0.2 {}
+T {22 kohm and 0.3 pf: kickback stays common mode} -250 -225 0 0 0.2 0.2 {}
+T {weak pull-up, trips near 0.3 v} 700 -620 0 0 0.2 0.2 {}
+T {nor latch} 1100 -620 0 0 0.2 0.2 {}
+T {10 ff load and wire} 1620 -620 0 0 0.2 0.2 {}
+T {strobe route} -250 -560 0 0 0.2 0.2 {}
+T {routes from the tap and vref} 560 -110 0 0 0.2 0.2 {}
+C {ipin.sym} -200 -180 0 0 {name=p1 lab=inp}
+C {ipin.sym} 600 -180 0 1 {name=p2 lab=inn}
+C {ipin.sym} -300 -600 0 0 {name=p3 lab=strobe}
+C {opin.sym} 1820 -370 0 0 {name=p4 lab=out}
+C {iopin.sym} -300 -640 0 1 {name=p5 lab=vdd}
+C {iopin.sym} -300 -60 0 1 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -560 0 1 {name=M7 l=0.75u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -560 0 0 {name=M8 l=0.75u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -420 0 1 {name=M5 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -420 0 0 {name=M6 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -300 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -300 0 1 {name=M2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -180 0 0 {name=M3 l=1.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -180 0 1 {name=M4 l=1.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -40 -540 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -540 0 1 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 -390 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -390 0 1 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -370 1 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -580 3 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 -420 0 0 {name=l1 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 -420 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100 -300 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 -300 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 -330 1 0 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 200 -545 3 0 {name=l6 sig_type=std_logic lab=strobe}
+C {lab_pin.sym} 200 -400 3 0 {name=l7 sig_type=std_logic lab=strobe}
+C {lab_pin.sym} -80 -540 0 0 {name=l8 sig_type=std_logic lab=strobe}
+C {lab_pin.sym} -200 -390 0 0 {name=l9 sig_type=std_logic lab=strobe}
+C {lab_pin.sym} 20 -300 0 0 {name=l10 sig_type=std_logic lab=strobe}
+C {lab_pin.sym} 480 -540 0 1 {name=l11 sig_type=std_logic lab=strobe}
+C {lab_pin.sym} 600 -390 0 1 {name=l12 sig_type=std_logic lab=strobe}
+C {lab_pin.sym} 380 -300 0 1 {name=l13 sig_type=std_logic lab=strobe}
+C {lab_pin.sym} 80 -510 0 1 {name=l14 sig_type=std_logic lab=lp}
+C {lab_pin.sym} 320 -510 0 0 {name=l15 sig_type=std_logic lab=ln}
+C {lab_pin.sym} 80 -360 0 1 {name=l16 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 320 -360 0 0 {name=l17 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 80 -240 0 1 {name=l18 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 320 -240 0 0 {name=l19 sig_type=std_logic lab=sn}
+C {sg13g2_pr/rppd.sym} -60 -180 3 0 {name=R1 w=0.5e-6 l=42.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 0 -150 0 0 {name=C1 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -140 -150 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 -120 1 0 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -140 -120 1 0 {name=l21 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 460 -180 1 0 {name=R2 w=0.5e-6 l=42.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 400 -150 0 0 {name=C2 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 540 -150 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 400 -120 1 0 {name=l22 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 -120 1 0 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -180 3 0 {name=l24 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 380 -180 3 0 {name=l25 sig_type=std_logic lab=gn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -560 0 0 {name=M15 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -180 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 -370 0 0 {name=l26 sig_type=std_logic lab=lp}
+C {lab_pin.sym} 820 -370 0 1 {name=l27 sig_type=std_logic lab=set}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 -560 0 0 {name=M17 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 -180 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 -370 0 0 {name=l28 sig_type=std_logic lab=ln}
+C {lab_pin.sym} 1000 -370 0 1 {name=l29 sig_type=std_logic lab=reset}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -560 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -460 0 1 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -180 0 0 {name=M21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -180 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 -510 0 1 {name=l30 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1160 -460 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1100 -370 0 0 {name=l32 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 1240 -460 0 1 {name=l33 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1240 -180 0 0 {name=l34 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1220 -370 0 1 {name=l35 sig_type=std_logic lab=q}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -560 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -460 0 1 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -180 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -180 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1440 -510 0 1 {name=l36 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1420 -460 0 0 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1360 -370 0 0 {name=l38 sig_type=std_logic lab=set}
+C {lab_pin.sym} 1500 -460 0 1 {name=l39 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1500 -180 0 0 {name=l40 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1480 -370 0 1 {name=l41 sig_type=std_logic lab=qb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -560 0 0 {name=M27 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -180 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1640 -370 0 0 {name=l42 sig_type=std_logic lab=qb}
+C {sg13g2_pr/cap_cpara.sym} 1780 -340 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -260 -570 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}

@@ -1,111 +1,86 @@
-v {xschem version=3.4.8RC file_version=1.3}
+v {xschem version=3.4.8RC file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {park switch} 120 -480 0 0 0.3 0.3 {}
-T {24u: 1 kohm at 1.08 v, slow and cold} 260 -430 0 0 0.2 0.2 {}
-T {level shifter on vout} 120 -300 0 0 0.3 0.3 {}
-T {0.5/2: a quarter of the pull-down
-current at 2.7 v, slow_cold} 500 -260 0 0 0.2 0.2 {}
-T {2u: 58 ua at 1.08 v, slow_cold} 500 -130 0 0 0.2 0.2 {}
-T {pd inverter} 760 -300 0 0 0.3 0.3 {}
-T {minimum lv} 900 -170 0 0 0.2 0.2 {}
-T {on_b route to the divider, estimate} 1100 -170 0 0 0.2 0.2 {}
-C {ipin.sym} 20 -460 0 0 {name=p1 lab=pd}
-C {iopin.sym} 20 -420 0 0 {name=p2 lab=vout}
-C {iopin.sym} 20 -380 0 0 {name=p3 lab=vdd}
-C {opin.sym} 20 -340 0 0 {name=p4 lab=on_b}
-C {iopin.sym} 20 -300 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -420 0 0 {name=M1
-l=0.45u
-w=24u
-ng=4
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 220 -450 2 0 {name=p6 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 180 -420 0 0 {name=p7 sig_type=std_logic lab=park_gate}
-C {lab_pin.sym} 220 -420 2 0 {name=p8 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 220 -390 2 0 {name=p9 sig_type=std_logic lab=vout}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -220 0 0 {name=M2
-l=2u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 220 -250 2 0 {name=p10 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 180 -220 0 0 {name=p11 sig_type=std_logic lab=on_b}
-C {lab_pin.sym} 220 -220 2 0 {name=p12 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 220 -190 2 0 {name=p13 sig_type=std_logic lab=park_gate}
-C {sg13g2_pr/sg13_hv_pmos.sym} 380 -220 0 0 {name=M3
-l=2u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 400 -250 2 0 {name=p14 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 360 -220 0 0 {name=p15 sig_type=std_logic lab=park_gate}
-C {lab_pin.sym} 400 -220 2 0 {name=p16 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 400 -190 2 0 {name=p17 sig_type=std_logic lab=on_b}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=M4
-l=0.45u
-w=2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 220 -130 2 0 {name=p18 sig_type=std_logic lab=park_gate}
-C {lab_pin.sym} 180 -100 0 0 {name=p19 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 220 -100 2 0 {name=p20 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 -70 2 0 {name=p21 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 380 -100 0 0 {name=M5
-l=0.45u
-w=2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 400 -130 2 0 {name=p22 sig_type=std_logic lab=on_b}
-C {lab_pin.sym} 360 -100 0 0 {name=p23 sig_type=std_logic lab=pd_b}
-C {lab_pin.sym} 400 -100 2 0 {name=p24 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 400 -70 2 0 {name=p25 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -220 0 0 {name=M6
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 840 -250 2 0 {name=p26 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 800 -220 0 0 {name=p27 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 840 -220 2 0 {name=p28 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 840 -190 2 0 {name=p29 sig_type=std_logic lab=pd_b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -100 0 0 {name=M7
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 840 -130 2 0 {name=p30 sig_type=std_logic lab=pd_b}
-C {lab_pin.sym} 800 -100 0 0 {name=p31 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 840 -100 2 0 {name=p32 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 840 -70 2 0 {name=p33 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1060 -160 0 0 {name=C1
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 1060 -190 2 0 {name=p34 sig_type=std_logic lab=on_b}
-C {lab_pin.sym} 1060 -130 2 0 {name=p35 sig_type=std_logic lab=vss}
+N -180 -500 280 -500 {lab=vout}
+N -80 -450 -80 -500 {lab=vout}
+N -80 -420 -60 -420 {lab=vout}
+N -60 -420 -60 -450 {lab=vout}
+N -60 -450 -80 -450 {lab=vout}
+N -80 -390 -80 -340 {lab=vdd}
+N -80 -340 -180 -340 {lab=vdd}
+N -120 -420 -140 -420 {lab=park_gate}
+N -140 -420 -140 -300 {lab=park_gate}
+N -140 -300 120 -300 {lab=park_gate}
+N 120 -500 120 -450 {lab=vout}
+N 280 -500 280 -450 {lab=vout}
+N 120 -420 100 -420 {lab=vout}
+N 100 -420 100 -450 {lab=vout}
+N 100 -450 120 -450 {lab=vout}
+N 280 -420 300 -420 {lab=vout}
+N 300 -420 300 -450 {lab=vout}
+N 300 -450 280 -450 {lab=vout}
+N 120 -390 120 -260 {lab=park_gate}
+N 280 -390 280 -260 {lab=on_b}
+N 160 -420 180 -420 {lab=on_b}
+N 180 -420 180 -340 {lab=on_b}
+N 180 -340 280 -340 {lab=on_b}
+N 240 -420 220 -420 {lab=park_gate}
+N 220 -420 220 -360 {lab=park_gate}
+N 220 -360 120 -360 {lab=park_gate}
+N 120 -230 140 -230 {lab=vss}
+N 140 -230 140 -200 {lab=vss}
+N 140 -200 120 -200 {lab=vss}
+N 280 -230 260 -230 {lab=vss}
+N 260 -230 260 -200 {lab=vss}
+N 260 -200 280 -200 {lab=vss}
+N 120 -200 120 -120 {lab=vss}
+N 280 -200 280 -120 {lab=vss}
+N -180 -230 80 -230 {lab=pd}
+N 200 -320 280 -320 {lab=on_b}
+N 200 -260 200 -120 {lab=vss}
+N 280 -390 280 -380 {lab=on_b}
+N 280 -380 400 -380 {lab=on_b}
+N 480 -360 480 -400 {lab=vdd}
+N 480 -330 460 -330 {lab=vdd}
+N 460 -330 460 -360 {lab=vdd}
+N 460 -360 480 -360 {lab=vdd}
+N 480 -230 460 -230 {lab=vss}
+N 460 -230 460 -200 {lab=vss}
+N 460 -200 480 -200 {lab=vss}
+N 480 -300 480 -260 {lab=pd_b}
+N 520 -330 540 -330 {lab=pd}
+N 540 -330 540 -230 {lab=pd}
+N 540 -230 520 -230 {lab=pd}
+N 540 -280 580 -280 {lab=pd}
+N 320 -230 380 -230 {lab=pd_b}
+N 380 -230 380 -280 {lab=pd_b}
+N 380 -280 480 -280 {lab=pd_b}
+N 480 -200 480 -120 {lab=vss}
+N -180 -120 480 -120 {lab=vss}
+T {park switch, 24u: 1 kohm} -260 -290 0 0 0.2 0.2 {}
+T {at 1.08 v, slow and cold} -260 -275 0 0 0.2 0.2 {}
+T {level shifter on vout, 0.5/2: a quarter of the} 90 -560 0 0 0.2 0.2 {}
+T {pull-down current at 2.7 v, slow_cold} 90 -545 0 0 0.2 0.2 {}
+T {2u: 58 ua at 1.08 v, slow_cold} 60 -170 0 0 0.2 0.2 {}
+T {pd inverter, minimum lv} 450 -440 0 0 0.2 0.2 {}
+T {on_b route} 210 -270 0 0 0.2 0.2 {}
+C {ipin.sym} -180 -230 0 0 {name=p1 lab=pd}
+C {iopin.sym} -180 -500 0 1 {name=p2 lab=vout}
+C {iopin.sym} -180 -340 0 1 {name=p3 lab=vdd}
+C {opin.sym} 400 -380 0 0 {name=p4 lab=on_b}
+C {iopin.sym} -180 -120 0 1 {name=p5 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 -420 2 1 {name=M1 l=0.45u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -420 0 1 {name=M2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 -420 0 0 {name=M3 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -230 0 0 {name=M4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -230 0 1 {name=M5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -330 0 1 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -230 0 1 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 -290 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 -300 0 1 {name=l1 sig_type=std_logic lab=park_gate}
+C {lab_pin.sym} 480 -400 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 -280 0 1 {name=l3 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 430 -280 3 0 {name=l4 sig_type=std_logic lab=pd_b}
