@@ -21,6 +21,19 @@ def _vdd(arguments):
     return float(os.environ["SIGNOFF_VDD"])
 
 
+# each pump stage: its output (the n-wells of its PMOS), its own p-well, and its two flying nodes
+STAGES = [("v(xdut.xpump.v1)", "v(xdut.xpump.w1)", "1"), ("v(xdut.xpump.v2)", "v(xdut.xpump.w2)", "2"),
+          ("v(vout)", "v(xdut.xpump.w3)", "3")]
+
+
+def _well_pairs(waves):
+    pairs = []
+    for output, well, stage in STAGES:
+        for flying in (waves[f"v(xdut.xpump.a{stage})"], waves[f"v(xdut.xpump.b{stage})"]):
+            pairs += [(flying, waves[output]), (waves[well], flying)]
+    return pairs
+
+
 def _packets(waves, vdd):
     """Phase transitions: each moves one packet."""
     return figures.edges(waves.time, waves["v(xdut.p1)"], vdd / 2)
@@ -41,6 +54,8 @@ def wakeup(arguments, waves):
     print(f"vout_ready_v = {figures.average(t, vout, ready + 1e-6, ready + 2e-6):.4f}")
     print(f"ripple_mv = {figures.peak_to_peak(t, vout, ready + 1e-6, t[-1]) * 1e3:.2f}")
     print(f"vout_peak_v = {vout[t >= arguments.release].max():.4f}")
+    if arguments.wells:
+        print(f"vfwd_mv = {figures.forward_bias(t, _well_pairs(waves), arguments.release, t[-1]) * 1e3:.1f}")
 
 
 def pdpulse(arguments, waves):
@@ -67,6 +82,8 @@ def regulation(arguments, waves):
     print(f"vavg_min_v = {means.min():.4f}")
     print(f"vavg_max_v = {means.max():.4f}")
     print(f"ripple_mv = {figures.peak_to_peak(t, vout, arguments.start, t[-1]) * 1e3:.2f}")
+    if arguments.wells:
+        print(f"vfwd_mv = {figures.forward_bias(t, _well_pairs(waves), arguments.start, t[-1]) * 1e3:.1f}")
     packets = _packets(waves, _vdd(arguments))
     bursts = figures.burst_lengths(packets[packets >= arguments.start], HALF_PERIOD)
     print(f"packets = {sum(bursts)}")
@@ -122,6 +139,7 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=0.0, help="start of the measured window")
     parser.add_argument("--iload", type=float, default=0.0, help="load current for the efficiency")
     parser.add_argument("--shares", nargs="*", default=[], help="blocks with their own supply probe vNAME")
+    parser.add_argument("--wells", action="store_true", help="print the pump's largest well forward bias")
     parser.add_argument("--cells", default="build/spice/medboost_ctrl.spice", help="the controller's kit-cell netlist")
     arguments = parser.parse_args(argv)
     path = Path(arguments.file) if arguments.file else Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{arguments.bench}.txt"

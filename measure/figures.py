@@ -99,3 +99,13 @@ def whole_periods(packet_times, clock_half_period, start, stop):
     if starts.size < 2:
         return None
     return float(starts[0]), float(starts[-1])
+
+
+def forward_bias(t, wells, start, stop):
+    """Largest forward bias over [start, stop] of the (anode, cathode) pairs, each a pair of sampled voltages."""
+    _inside(t, start, stop)
+    worst = -np.inf
+    for anode, cathode in wells:
+        _, values = _segment(t, anode - cathode, start, stop)
+        worst = max(worst, float(values.max()))
+    return worst

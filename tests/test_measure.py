@@ -76,6 +76,19 @@ def test_settle_time_is_none_when_it_never_settles():
     assert figures.settle_time(t, 1.0 + 0.1e6 * t, 2.15, 2.65, 0) is None
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_forward_bias_takes_the_worst_pair_in_either_order(order):
+    t = np.linspace(0, 1e-6, 101)
+    pairs = [(np.full_like(t, 1.3), np.full_like(t, 1.0)), (0.5 * t / 1e-6, np.zeros_like(t))][::order]
+    assert figures.forward_bias(t, pairs, 0, 1e-6) == pytest.approx(0.5)
+    assert figures.forward_bias(t, pairs, 0, 0.2e-6) == pytest.approx(0.3)
+
+
+def test_forward_bias_keeps_the_sign():
+    t = np.linspace(0, 1e-6, 11)
+    assert figures.forward_bias(t, [(np.zeros_like(t), np.full_like(t, 1.0))], 0, 1e-6) == pytest.approx(-1.0)
+
+
 def test_rising_crossing_ignores_falls():
     t = np.linspace(0, 4, 401)
     v = np.interp(t, [0, 1, 2, 3, 4], [1, 0, 0, 1, 1])
