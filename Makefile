@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := pump_core clock_driver comparator divider park_switch
 CONFIG := signoff/medboost.toml
 
-.PHONY: all netlist synth layout layout_plot python check test wakeup settled crossings clean
+.PHONY: all netlist synth layout layout_plot schematic_plots python check test wakeup settled crossings clean
 
 all: netlist synth layout
 
@@ -45,6 +45,10 @@ build/layout/pump_core.mag: layout/pump_core.tcl
 	  $(CURDIR)/layout/pump_core.tcl > magic.log 2>&1
 	@! grep -iE 'error|must be at least|not found' build/layout/magic.log || { echo "magic: see build/layout/magic.log"; rm -f $@; exit 1; }
 	@test -f $@
+
+# pictures of the pump core and comparator schematics (committed); needs xvfb-run
+schematic_plots: python
+	$(PYTHON) scripts/schematic_png.py pump_core comparator
 
 # picture of the drawn core (committed)
 layout_plot: build/layout/pump_core.mag
