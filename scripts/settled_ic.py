@@ -9,8 +9,10 @@ from measure import read_wrdata  # noqa: E402
 def main():
     source, target = Path(sys.argv[1]), Path(sys.argv[2])
     waves = read_wrdata(source)
-    # the macro's own nodes and its output; nodes that a bench source drives are left to the source
-    nodes = [name for name in waves.columns if "#" not in name and (name.startswith("xdut.") or name == "vout")]
+    # The macro's own nets and its output. Nodes that a bench source drives are left to the source, and
+    # numbered nodes inside kit devices are left out, since an extracted block has other ones.
+    nodes = [name for name in waves.columns if "#" not in name and (name.startswith("xdut.") or name == "vout")
+             and not name.rsplit(".", 1)[-1].isdigit()]
     lines = [f"* written by scripts/settled_ic.py from {source.name}, the last point of bench/settle.spice at tt;"
              " run 'make settled' after any change to a block"]
     lines += [f".ic v({name})={waves[name][-1]:.6g}" for name in sorted(nodes)]
