@@ -7,10 +7,12 @@ vdrive vdrive 0 {vdd}
 xdut vdd 0 vout clk vref pd ready medboost
 .include settled.ic
 
-* pulse at 0.2 us, then 3 us for the output to come back and be averaged
-vpd pd_source 0 pwl(0 0 0.2u 0 0.2002u {vdd} {0.2u+tpd} {vdd} {0.2002u+tpd} 0)
+* PD falls 1 ns before a CLK fall, with CLK high, so that the release's first edge comes at once
+* (the shortest hold); then 2.5 us for the output to come back and be averaged
+.param trelease={tpd < 0.2u ? 0.244u : 0.744u}
+vpd pd_source 0 pwl(0 0 {trelease-tpd-0.2n} 0 {trelease-tpd} {vdd} {trelease-0.2n} {vdd} {trelease} 0)
 
-.tran 0.2n {3.2u+tpd} 0 1n
+.tran 0.2n {trelease+2.5u} 0 1n
 .save v(vout) v(ready) v(pd)
 
 .control

@@ -111,3 +111,76 @@ A 3 um final NMOS let the pump pull the low phase up to 0.5 V at fast_hot, and t
 0.39 ns, so the final NMOS is 6 um. An odd number of taper stages once inverted the phases and
 locked the non-overlap loop. The strobe delay was first a small MIM behind rppd, but the line's own
 capacitance of about 0.095 fF/um dominated, so the delay is now the distributed line alone.
+
+Short power-down pulse left the divider charged
+-----------------------------------------------
+
+A 20 ns PD pulse in regulation at fast_hot emptied the divider's tap but left its top node at
+0.62 V, because the pulse was shorter than the discharge of the top node through its 1 um NMOS.
+After release the tap read 0.11 to 0.20 of VOUT against 0.2566, and the output rose to 2.99 V and
+came back under 2.55 V only about 9 us later. A sweep of the pulse length at fast_hot on the first
+cut (pdpulse bench, schematic, ``signoff sim ... pdpulse --corner fast_hot``) found the shortest
+pulse that disturbs the output: 2 ns lifted it to 2.57 V, 5 ns to 2.71 V with a 2.56 V average three
+microseconds later, and 10 and 20 ns left it outside 2.15 to 2.65 V three microseconds later. The
+divider's discharge and the park switch now follow the controller's release (``hold``, the inverse of
+the second synchroniser flip-flop) instead of PD, so both divider nodes are discharged for the pulse
+plus at least one clock cycle, and the output wakes as from a long power-down.
+
+Whole-macro runs cost a minute per microsecond
+----------------------------------------------
+
+The tt wake-up spent 66 CPU seconds per simulated microsecond. Its time points were counted against
+the phase of CLK: about 170 points fall in each 25 ns half cycle, 40% of them in the first
+nanosecond after the CLK edge (the kit buffer that drives CLK, the clock driver's input gate and its
+transmission-gate latches), 15% at 2 to 3 ns (the phase edges) and 27% at 8 to 18 ns (strobe and
+comparator). The pump's own charge transfer takes few. Between the edges the step was held at the
+deck's 0.2 ns print step, which ngspice also takes as the largest step. A 1 ns largest step took 20%
+off; a 2 ns step took the same but let a fast_hot power-down run stop at the strobe (next note).
+Looser tolerances were tried and dropped: at ``reltol=1e-3`` the macro never started (VOUT fell to
+0.76 V), and ``trtol=15`` or ``reltol=3e-4`` moved the wake-up slope by under 1.5 mV but changed the
+later packet pattern. The loaded regulation runs, the mismatch samples among them, now end 1.6 us
+after the settled start, which is 0.6 us for the loop to settle plus the 1 us average.
+
+Drawn core: guard rings and gate vias
+-------------------------------------
+
+The kit's ring procedures draw 0.3 um of diffusion, and Magic's thick-oxide marker on a ring's top
+side was then 0.84 um wide (TGO.f). The ring diffusion is widened to 0.4 um, and an n-type ring's
+n-well with it, so NW.e1 stays at 0.62 um. The HV MOS generator's gate vias put their metal2 0.105 um
+from the drain strips (M2.b), and without them its gate pads broke M2.d, so the gates are drawn
+without vias and strapped on metal1 to a metal2 strip beside each device.
+
+LVS refused the pump core's estimated loads
+-------------------------------------------
+
+signoff's LVS refused the pump core's schematic because its cparasitic estimates are ideal elements
+that can't be drawn. The drawn core is compared with a copy of the schematic netlist without them
+(``make layout`` writes it), and its extraction gives the real wire capacitance. The isolation
+junctions that the estimates stood for are not in the extraction either (see the pending list).
+
+Pump bench without its fixture cells
+------------------------------------
+
+In the pump core's own configuration the pump bench stopped with 'unknown subckt clock_driver',
+because the bench includes the raw xschem netlists of its clock driver and comparator, whose
+``.subckt`` line xschem comments out. Both are listed as cells of that configuration without a
+layout, so they run from their schematics.
+
+Larger comparator input pair raised the offset
+----------------------------------------------
+
+Enlarging the input pair to 4/4 um with latch pairs of 2/1.2 and 1/1 um gave an offset sigma of
+8.55 mV against 3.76 mV. The grounded-source pair sits in triode while its drain node is held in
+precharge, and at each strobe its channel charge is shared onto the latch's source nodes, which cuts
+the gain ahead of the latch. The latch NMOS's share of the trip grew from 0.45 to 2.4 (found by
+shifting one threshold at a time in a copy of the netlist). The sizes were reverted. Moving the
+input pair above its tail switches cut the latch share to 0.41 but raised the kickback at the tap to
+12.7 mV, and 1 mV decisions failed.
+
+Redrawn comparator with two ports swapped
+-----------------------------------------
+
+The first redraw wrote the subcircuit as ``inp inn out strobe ...`` and the comparator bench found
+no decision, because xschem orders a subcircuit's ports by where the pin symbols sit in the file.
+The pins are written in port order, and the comparison of each redraw covers the ``.subckt`` line
+as well as the sorted device lines.

@@ -10,7 +10,7 @@ BAND = (2.15, 2.65)
 # Liberty files by process. No file is at 85 C, so the hot one near 1.32 V bounds fast_hot.
 LIBERTY = {"tt": ["typ_1p20V_25C"], "ss": ["slow_1p08V_125C"], "ff": ["fast_1p32V_m40C", "slow_1p35V_125C"]}
 HALF_PERIOD = 25e-9
-RECOVERY = 2.5e-6
+RECOVERY = 2.4e-6
 
 
 def _vdd(arguments):

@@ -7,9 +7,13 @@ module medboost_ctrl (
   output logic hold
 );
 
-  logic [1:0] release_sync;
-  logic       run;
-  logic       gated_ck;
+  // Release after six ck edges, not two: when pd falls while CLK is high the first edge comes at
+  // once, and the divider's top node needs about 150 ns at slow_cold to discharge.
+  localparam int RELEASE_EDGES = 6;
+
+  logic [RELEASE_EDGES-1:0] release_sync;
+  logic                     run;
+  logic                     gated_ck;
 
   // gated off once ready: regulation needs no register, and pd clears ready
   sg13g2_lgcp_1 clock_gate (
@@ -18,12 +22,12 @@ module medboost_ctrl (
     .GATE (!ready)
   );
 
-  // pd release synchroniser
+  // pd release: a synchroniser and the discharge wait
   always_ff @(posedge gated_ck or posedge pd)
-    if (pd) release_sync <= 2'b00;
-    else    release_sync <= {release_sync[0], 1'b1};
+    if (pd) release_sync <= '0;
+    else    release_sync <= {release_sync[RELEASE_EDGES-2:0], 1'b1};
 
-  assign run = release_sync[1];
+  assign run = release_sync[RELEASE_EDGES-1];
 
   // The divider stays discharged and the output parked until the release, so that a pd pulse
   // shorter than the divider's discharge still leaves both divider capacitors empty.
