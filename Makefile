@@ -18,6 +18,9 @@ build/spice/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory' -o $(CURDIR)/build/spice $*.sch > /dev/null
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+# the clock driver's sub-schematics are netlisted into its file
+build/spice/clock_driver.spice: $(wildcard xschem/clock_*.sch xschem/clock_*.sym)
+
 clean:
 	rm -rf build
 
