@@ -51,7 +51,7 @@ build/layout/pump_core.mag: layout/pump_core.tcl
 
 # pictures of the pump core and comparator schematics (committed); needs xvfb-run
 schematic_plots: python
-	$(PYTHON) scripts/schematic_png.py pump_core comparator
+	$(PYTHON) scripts/schematic_png.py pump_core comparator clock_driver
 
 # picture of the drawn core (committed)
 layout_plot: build/layout/pump_core.mag

@@ -94,3 +94,136 @@ Each row names the fix and the bench or row that covers it. Figures quoted come 
        limit of 20 mV.
      - powerdown bench (vpark_mv) and stress bench (vpark_entry_2_mv), rows park_ramp and
        park_entry
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and rerun at single corners. Each finding has its fix and the test
+or run that shows it. Figures come from the runs named in doc/failures.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - F1
+     - Flat out at 2.4 V and fast_hot the flying nodes reach 758 mV below their p-well and 549 mV
+       above their n-well, and 835 mV at tt with VOUT at 1.5 V.
+     - high
+     - FIXTEXT_F1
+     - pump bench at every corner and held VOUT (row well_forward_bias); regulation bench at 0 and
+       20 uA and wake-up bench (vfwd_mv); bipolar bench
+   * - F2
+     - A 20 ns PD pulse in regulation at fast_hot leaves the divider's top node charged; the output
+       peaks at 2.99 V and stays above 2.55 V for 9 us. A 2 ns pulse already lifts it to 2.57 V.
+     - high
+     - The divider's discharge and the park switch follow the controller's release (``hold``)
+       instead of PD, so both divider nodes stay discharged until six clock edges after PD falls.
+     - pdpulse bench: pulses of 2, 10, 100 and 500 ns released just before a CLK fall, at every
+       corner (rows pd_pulse_peak, pd_pulse_recovery, pd_pulse_average)
+   * - F3
+     - The 1 us average at 10 uA sits 44 mV under 2.40 V, and mean - 3 sigma of the mismatch run is
+       2.231 V.
+     - medium
+     - FIXTEXT_F3
+     - regulation_mismatch; offset bench (row comparator_offset); divider bench (vtrip_v)
+   * - F4
+     - A fresh clone's main command stops on a missing Python package.
+     - medium
+     - The Makefile installs the packages of requirements.txt before either README command needs
+       them, and CI runs both commands.
+     - ``make wakeup`` on a fresh clone with an empty HOME and a Python without the packages;
+       .ci/run
+   * - F5
+     - CI takes 44 minutes on 8 cores; a whole-macro run costs 37 CPU seconds per simulated
+       microsecond and the mismatch samples run 3 us each.
+     - medium
+     - FIXTEXT_F5
+     - CPU time per bench in the CI log (scripts/cpu_times.py)
+   * - F6
+     - Every leaf schematic is a grid of unconnected devices with net labels.
+     - medium
+     - Each leaf is drawn as a circuit, the clock driver as sub-schematics in a top drawing.
+     - the sorted device lines of each netlist before and after each redraw;
+       doc/pump_core_schematic.png and doc/comparator_schematic.png (make schematic_plots)
+   * - F7
+     - The kit's isolbox was dropped from the pump core because it stopped whole-macro runs once
+       forward biased.
+     - medium
+     - FIXTEXT_F7
+     - pump bench at every corner; LVS of the drawn core
+   * - F8
+     - The parasitic PNP of each PMOS drain and NPN of each NMOS drain are not in any bench.
+     - medium
+     - The injection at the forward-bias limit is bounded from the kit's junction diodes and the
+       pnpMPA gain, against the 20 uA load.
+     - bipolar bench (inject_na)
+   * - F9
+     - The stress run at slow_cold stops with 'timestep too small'.
+     - high
+     - FIXTEXT_F9
+     - stress bench at every corner (rows stress and park_entry)
+   * - F10
+     - Standby current 9.04 uA against 10 uA at tt, 5.84 uA of it in the clock driver.
+     - medium
+     - The strobe delay is four current-starved inverters with a bias that PD turns off, and the
+       strobe a static CMOS xor, in place of the rppd line, its long-channel inverter and the
+       transmission-gate mixer.
+     - standby bench (row standby_current); clock bench (idle current) at every corner
+   * - F11
+     - doc/failures.rst holds two notes on the operating point of the whole macro.
+     - low
+     - Merged into one.
+     - reading doc/failures.rst
+   * - F12
+     - The measurement files open with summaries of their steps and options.
+     - low
+     - Trimmed to what a reader would not expect.
+     - reading measure/ and scripts/
+
+Review of the power-down change
+-------------------------------
+
+The change that ties the divider's discharge and the park switch to the controller's release was
+read before it was built on by a reader who had no part in it, with the specification and the
+changed plan, working the timing in clock cycles at slow_cold and fast_hot and running one short
+deck of the divider alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - H1
+     - With two release edges a 10 ns pulse holds the divider for about 70 ns; at slow_cold the top
+       node is still at 0.09 V and the tap at -0.08 V, so the trip reads 0.44 V high 0.6 us later.
+       The divider needs 120 to 150 ns at slow_cold.
+     - high
+     - The release waits six clock edges, at least 225 ns after PD falls.
+     - pdpulse bench at slow_cold, 10 ns
+   * - H2
+     - When PD falls just before a CLK fall, the clock rises as PD falls and the first flip-flop
+       takes that edge, so the hold is the pulse plus 25 ns, not a clock cycle.
+     - high
+     - Six release edges, as H1; the bench releases PD 1 ns before a CLK fall.
+     - pdpulse bench, every pulse, every corner
+   * - M1
+     - The pulse bench released PD always 5 ns after a CLK fall and had no pulse under 10 ns.
+     - medium
+     - The release is placed just before a CLK fall and a 2 ns pulse is added.
+     - pdpulse bench
+   * - L1
+     - PD resets the clock driver's two edge flip-flops, so a pump resting in one phase state
+       makes one transition when PD rises, against the plan's "phases hold their state".
+     - low
+     - None: the one packet lands while the output is being parked, and the phase state is defined
+       for power-up. The datasheet states that the phases go to their reset state in power-down.
+     - powerdown and pdpulse benches

@@ -15,6 +15,7 @@ RC = """set XSCHEM_LIBRARY_PATH {}
 append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library
 append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
 append XSCHEM_LIBRARY_PATH :$env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem
+append XSCHEM_LIBRARY_PATH :{xschem}
 set dark_colorscheme 0
 """
 
@@ -35,7 +36,7 @@ def render(cell):
 
 def main():
     BUILD.mkdir(parents=True, exist_ok=True)
-    (BUILD / "xschemrc").write_text(RC)
+    (BUILD / "xschemrc").write_text(RC.replace("{xschem}", str(ROOT / "xschem")))
     for cell in sys.argv[1:]:
         render(cell)
         print(f"doc/{cell}_schematic.png")
