@@ -14,13 +14,14 @@ vpd pd_source 0 0
 .param tstop={iload < 5u ? 9u : 1.6u}
 .tran 0.2n {tstop} 0 1n
 .save v(vout) v(xdut.p1)
+.save v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.a2) v(xdut.xpump.b2) v(xdut.xpump.a3) v(xdut.xpump.b3) v(xdut.xpump.v1) v(xdut.xpump.v2) v(xdut.xpump.w1) v(xdut.xpump.w2) v(xdut.xpump.w3)
 
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata regulation.txt v(vout) v(xdut.p1)
+wrdata regulation.txt v(vout) v(xdut.p1) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.a2) v(xdut.xpump.b2) v(xdut.xpump.a3) v(xdut.xpump.b3) v(xdut.xpump.v1) v(xdut.xpump.v2) v(xdut.xpump.w1) v(xdut.xpump.w2) v(xdut.xpump.w3)
 rusage time
 .endc
 .end

@@ -12,13 +12,14 @@ vpd pd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
 
 .tran 0.2n 7u 0 1n
 .save v(vout) v(ready) v(xdut.p1)
+.save v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.a2) v(xdut.xpump.b2) v(xdut.xpump.a3) v(xdut.xpump.b3) v(xdut.xpump.v1) v(xdut.xpump.v2) v(xdut.xpump.w1) v(xdut.xpump.w2) v(xdut.xpump.w3)
 
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.txt v(vout) v(ready) v(xdut.p1)
+wrdata wakeup.txt v(vout) v(ready) v(xdut.p1) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.a2) v(xdut.xpump.b2) v(xdut.xpump.a3) v(xdut.xpump.b3) v(xdut.xpump.v1) v(xdut.xpump.v2) v(xdut.xpump.w1) v(xdut.xpump.w2) v(xdut.xpump.w3)
 rusage time
 .endc
 .end
