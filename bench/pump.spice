@@ -46,9 +46,10 @@ xcmpload cmp_b cmp vlogic 0 sg13g2_inv_1
 .ic v(p1)=0 v(p2)={vdd} v(xpump.a1)={vdd} v(xpump.b1)={vdd} v(xpump.v1)={vdd+(vhold-vdd)/3}
 .ic v(xpump.a2)={vdd+(vhold-vdd)/3} v(xpump.b2)={vdd+(vhold-vdd)/3} v(xpump.v2)={vdd+2*(vhold-vdd)/3}
 .ic v(xpump.a3)={vdd+2*(vhold-vdd)/3} v(xpump.b3)={vdd+2*(vhold-vdd)/3}
+.ic v(xpump.w1)={vdd} v(xpump.w2)={vdd+(vhold-vdd)/3} v(xpump.w3)={vdd+2*(vhold-vdd)/3}
 
 .save v(p1) v(p2) v(ck) v(strobe) v(xpump.a1) v(xpump.b1) v(xpump.a2) v(xpump.b2) v(xpump.a3) v(xpump.b3)
-.save v(xpump.v1) v(xpump.v2) i(vhold) i(vvin) i(vdrv)
+.save v(xpump.v1) v(xpump.v2) v(xpump.w1) v(xpump.w2) v(xpump.w3) i(vhold) i(vvin) i(vdrv)
 .tran 0.1n 1500n
 
 * output and supply current over 12 whole cycles, flat out
@@ -62,22 +63,33 @@ xcmpload cmp_b cmp vlogic 0 sg13g2_inv_1
 .meas tran idle_avg avg i(vdrv) from=1300n to=1500n
 .meas tran iddq_ua param='-idle_avg*1e6'
 
-* forward bias of a flying node against its own well
+* n-wells, on the stage outputs
 .meas tran fa1 max par('v(xpump.a1)-v(xpump.v1)') from=600n to=1200n
 .meas tran fb1 max par('v(xpump.b1)-v(xpump.v1)') from=600n to=1200n
 .meas tran fa2 max par('v(xpump.a2)-v(xpump.v2)') from=600n to=1200n
 .meas tran fb2 max par('v(xpump.b2)-v(xpump.v2)') from=600n to=1200n
 .meas tran fa3 max par('v(xpump.a3)-v(vout)') from=600n to=1200n
 .meas tran fb3 max par('v(xpump.b3)-v(vout)') from=600n to=1200n
-.meas tran ga1 max par('v(vin)-v(xpump.a1)') from=600n to=1200n
-.meas tran gb1 max par('v(vin)-v(xpump.b1)') from=600n to=1200n
-.meas tran ga2 max par('v(xpump.v1)-v(xpump.a2)') from=600n to=1200n
-.meas tran gb2 max par('v(xpump.v1)-v(xpump.b2)') from=600n to=1200n
-.meas tran ga3 max par('v(xpump.v2)-v(xpump.a3)') from=600n to=1200n
-.meas tran gb3 max par('v(xpump.v2)-v(xpump.b3)') from=600n to=1200n
+
+* isolated p-wells w1 to w3: switch drains, switch sources and the isolation
+.meas tran ga1 max par('v(xpump.w1)-v(xpump.a1)') from=600n to=1200n
+.meas tran gb1 max par('v(xpump.w1)-v(xpump.b1)') from=600n to=1200n
+.meas tran gs1 max par('v(xpump.w1)-v(vin)') from=600n to=1200n
+.meas tran gi1 max par('v(xpump.w1)-v(xpump.v1)') from=600n to=1200n
+.meas tran ga2 max par('v(xpump.w2)-v(xpump.a2)') from=600n to=1200n
+.meas tran gb2 max par('v(xpump.w2)-v(xpump.b2)') from=600n to=1200n
+.meas tran gs2 max par('v(xpump.w2)-v(xpump.v1)') from=600n to=1200n
+.meas tran gi2 max par('v(xpump.w2)-v(xpump.v2)') from=600n to=1200n
+.meas tran ga3 max par('v(xpump.w3)-v(xpump.a3)') from=600n to=1200n
+.meas tran gb3 max par('v(xpump.w3)-v(xpump.b3)') from=600n to=1200n
+.meas tran gs3 max par('v(xpump.w3)-v(xpump.v2)') from=600n to=1200n
+.meas tran gi3 max par('v(xpump.w3)-v(vout)') from=600n to=1200n
 .meas tran nwell_mv param='1000*max(max(max(fa1,fb1),max(fa2,fb2)),max(fa3,fb3))'
-.meas tran pwell_mv param='1000*max(max(max(ga1,gb1),max(ga2,gb2)),max(ga3,gb3))'
-.meas tran vfwd_mv param='1000*max(max(max(max(fa1,fb1),max(fa2,fb2)),max(fa3,fb3)),max(max(max(ga1,gb1),max(ga2,gb2)),max(ga3,gb3)))'
+.meas tran pw1 param='max(max(ga1,gb1),max(gs1,gi1))'
+.meas tran pw2 param='max(max(ga2,gb2),max(gs2,gi2))'
+.meas tran pw3 param='max(max(ga3,gb3),max(gs3,gi3))'
+.meas tran pwell_mv param='1000*max(max(pw1,pw2),pw3)'
+.meas tran vfwd_mv param='max(nwell_mv,pwell_mv)'
 
 * stage-1 flying node against its phase while it floats early in a falling p1 edge; the peak-to-peak
 * of the node also holds the packet, and on the slow rising edge the pmos already conducts
