@@ -80,22 +80,22 @@ N 680 400 700 400 {lab=vss}
 N 680 900 700 900 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 60 0 0 {name=M1
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {drives first buffer} 225 68 0 0 0.15 0.15 {}
+T {strong pull-up, quick rising phase} 225 68 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 140 0 0 {name=M2
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {drives first buffer} 225 148 0 0 0.15 0.15 {}
+T {strong pull-up, quick rising phase} 225 148 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 220 140 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 140 0 0 {name=l2 sig_type=std_logic lab=p2_late}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 340 0 0 {name=M3
@@ -109,54 +109,54 @@ spiceprefix=X
 T {drives first buffer} 225 348 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 340 0 0 {name=M4
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {drives first buffer} 345 348 0 0 0.15 0.15 {}
+T {weak, with the ramped falling edge} 345 348 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 300 340 0 0 {name=l3 sig_type=std_logic lab=p2_late}
 C {devices/ipin.sym} 60 200 0 0 {name=p1 lab=state_b}
 C {devices/opin.sym} 440 200 0 0 {name=p2 lab=p1_set}
 C {devices/lab_wire.sym} 220 100 0 1 {name=l4 sig_type=std_logic lab=p1_set_stack}
 C {sg13g2_pr/rppd.sym} 600 100 0 0 {name=R1
 w=0.5e-6
-l=40.0e-6
+l=4.0e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {gap rc, r and c corners cancel} 615 85 0 0 0.15 0.15 {}
+T {short gap rc} 615 85 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 600 260 0 0 {name=C1
 model=cap_cmim
-w=6.6e-6
-l=6.6e-6
+w=2.0e-6
+l=2.0e-6
 m=1
 spiceprefix=X}
-T {gap rc} 615 255 0 0 0.15 0.15 {}
+T {short gap rc} 615 255 0 0 0.15 0.15 {}
 C {devices/ipin.sym} 520 40 0 0 {name=p3 lab=p1}
 C {devices/lab_pin.sym} 600 180 0 1 {name=l5 sig_type=std_logic lab=p1_late}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 560 0 0 {name=M5
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {drives first buffer} 225 568 0 0 0.15 0.15 {}
+T {strong pull-up, quick rising phase} 225 568 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 640 0 0 {name=M6
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {drives first buffer} 225 648 0 0 0.15 0.15 {}
+T {strong pull-up, quick rising phase} 225 648 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 220 640 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 640 0 0 {name=l7 sig_type=std_logic lab=p1_late}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 840 0 0 {name=M7
@@ -170,34 +170,34 @@ spiceprefix=X
 T {drives first buffer} 225 848 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 840 0 0 {name=M8
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {drives first buffer} 345 848 0 0 0.15 0.15 {}
+T {weak, with the ramped falling edge} 345 848 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 300 840 0 0 {name=l8 sig_type=std_logic lab=p1_late}
 C {devices/ipin.sym} 60 700 0 0 {name=p4 lab=state_r}
 C {devices/opin.sym} 440 700 0 0 {name=p5 lab=p2_set}
 C {devices/lab_wire.sym} 220 600 0 1 {name=l9 sig_type=std_logic lab=p2_set_stack}
 C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=R2
 w=0.5e-6
-l=40.0e-6
+l=4.0e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {gap rc, r and c corners cancel} 615 585 0 0 0.15 0.15 {}
+T {short gap rc} 615 585 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 600 760 0 0 {name=C2
 model=cap_cmim
-w=6.6e-6
-l=6.6e-6
+w=2.0e-6
+l=2.0e-6
 m=1
 spiceprefix=X}
-T {gap rc} 615 755 0 0 0.15 0.15 {}
+T {short gap rc} 615 755 0 0 0.15 0.15 {}
 C {devices/ipin.sym} 520 540 0 0 {name=p6 lab=p2}
 C {devices/lab_pin.sym} 600 680 0 1 {name=l10 sig_type=std_logic lab=p2_late}
 T {p1 set} 120 -60 0 0 0.3 0.3 {}

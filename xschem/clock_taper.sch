@@ -113,14 +113,14 @@ spiceprefix=X
 T {taper 2 to 2.5} 325 348 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 150 200 0 1 {name=l1 sig_type=std_logic lab=drive1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 60 0 0 {name=M5
-l=0.13u
-w=6.0u
+l=0.5u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {taper 2 to 2.5} 525 68 0 0 0.15 0.15 {}
+T {weak on purpose, ramps the falling phase edge} 525 68 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 340 0 0 {name=M6
 l=0.13u
 w=2.0u
