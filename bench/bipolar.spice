@@ -10,11 +10,11 @@ parasitic bipolars of the pump switches at the forward-bias limit
 * wells at a stage node, taken as vdd
 vwell well 0 {vdd}
 
-* pmos drains, stages 1 and 2 at 80u/8 (15.2 um2, 83.0 um), stage 3 at 160u/16 (30.4 um2, 166.1 um)
+* pmos drains, stages 1 and 2 at 80u/8 (15.2 um2, 83.0 um), stage 3 at 140u/14 (26.6 um2, 145.3 um)
 vp anode_p well {vfwd_n}
 xdp1 anode_p well dpantenna l=41.15u w=0.369u
 xdp2 anode_p well dpantenna l=41.15u w=0.369u
-xdp3 anode_p well dpantenna l=82.67u w=0.368u
+xdp3 anode_p well dpantenna l=72.29u w=0.368u
 
 * nmos drains at 32u/8 (6.08 um2, 35.0 um), body switch sources at 2u/1 (0.68 um2, 4.68 um)
 vn well cathode_n {vfwd_p}

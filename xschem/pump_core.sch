@@ -259,8 +259,8 @@ C {devices/lab_pin.sym} 1340 220 0 0 {name=l24 sig_type=std_logic lab=v1}
 T {stage 3} 2540 -300 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -100 0 0 {name=M10
 l=0.45u
-w=160.0u
-ng=16
+w=140.0u
+ng=14
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -273,8 +273,8 @@ model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -100 0 1 {name=M12
 l=0.45u
-w=160.0u
-ng=16
+w=140.0u
+ng=14
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -497,5 +497,5 @@ C {devices/lab_pin.sym} 2680 440 0 1 {name=lw36 sig_type=std_logic lab=b3}
 T {nmos 2/0.45, well charge only} 2780 420 0 0 0.2 0.2 {}
 T {body control: the p-well is switched to the lower flying node, so the} 240 480 0 0 0.2 0.2 {}
 T {nmos drain that passes the packet is never forward biased against it} 240 500 0 0 0.2 0.2 {}
-T {pmos 160/0.45, widened because its drop into the held} 2440 -175 0 0 0.2 0.2 {}
+T {pmos 140/0.45, widened because its drop into the held} 2440 -175 0 0 0.2 0.2 {}
 T {output sits on the n-well junction} 2440 -160 0 0 0.2 0.2 {}
