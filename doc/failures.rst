@@ -64,8 +64,32 @@ Gap conducts backwards
 While both phases are low, both PMOS of a stage are on and the stage output discharges into the
 flying nodes. Stage outputs dip below their inputs by up to 0.85 V and the NMOS drains go 0.5 to
 0.9 V below their p-wells (the pump bench's vfwd_mv, 758 mV at fast_hot). Slower rising phase edges
-hold the n-well side to 0.44 V at tt but do nothing for the p-well side. The gap is still 1.3 to
-1.9 ns at the 10% points, and the row well_forward_bias is listed as missed.
+held the n-well side to 0.44 V at tt but did nothing for the p-well side. The next note gives the
+fix.
+
+Switch wells forward biased
+---------------------------
+
+Before the fix the pump bench on the schematic gave vfwd_mv of 835, 709 and 655 mV at tt with VOUT
+held at 1.5, 2.15 and 2.4 V, and 758 mV at fast_hot and 2.4 V, against 400 mV. Two causes acted on
+the p-well side. A falling flying node drops about a threshold below the stage input while its NMOS
+is still off, and with the p-well tied to the stage input the NMOS channel drop while it carries the
+packet also lands on the drain junction, so even perfect phase timing left it forward biased. On
+the n-well side a rising node overshoots its stage output until its PMOS passes the packet, and at
+stage 3 the whole PMOS channel drop lands on the junction. Clock timing alone only traded one side
+against the other in hand-run decks, and body control with fast falling edges left the p-well side
+near 400 mV, because in the gap neither body switch conducts.
+
+Each stage's p-well is now its own node (w1 to w3), switched to the lower flying node by two
+2/0.45 um NMOS, after the body control of "A new low-voltage, high-efficiency charge pump circuit
+for embedded flash memory", section 2. The NMOS switches are 32 um and the PMOS switches 80 um,
+140 um in stage 3, to cut the channel drop. In the clock driver the late-phase RC of the non-overlap
+logic is shortened and the third taper stage's PMOS is made weak, so the falling phase edge is
+ramped and the opposite node has risen before the falling node passes the stage input. The phases
+now overlap by 1.5 to 2.7 ns at their 10% points. A 160 um stage-3 PMOS gave 338 mV at fast_hot and
+1.5 V but only 29.9 uA at slow_cold; 120 um gave 388 mV. With 140 um the worst figure is 361 mV at
+fast_hot and 1.5 V, the p-well side stays under 91 mV, and the core gives 31.1 uA at slow_cold and
+2.4 V (pump bench on the schematic, ``signoff sim ... pump --schematic``).
 
 Two packets for each droop
 --------------------------
@@ -184,3 +208,25 @@ The first redraw wrote the subcircuit as ``inp inn out strobe ...`` and the comp
 no decision, because xschem orders a subcircuit's ports by where the pin symbols sit in the file.
 The pins are written in port order, and the comparison of each redraw covers the ``.subckt`` line
 as well as the sorted device lines.
+
+Strobe delay current
+--------------------
+
+The standby bench gave the clock driver 5.84 uA of the macro's 9.04 uA at tt. Of this, 2.1 uA went
+to the strobe delay: the rppd line and the 28 fF gate of the long-channel inverter at its end, both
+charged at every CLK edge. A resistor line needs about 70 fF of its own capacitance for 10 ns in
+rppd, or 30 fF in rhigh, which varies by about 35% over the corners. The delay is now four
+current-starved inverters, biased through two diode mirrors from a 100 um lv NMOS that PD turns
+off. The strobe is a static CMOS xor of ck and the delayed ck, so no transmission gate or rppd is
+left in the strobe path. On the clock bench the strobe comes 9.7 to 12.4 ns after each edge over the
+three corners. About 1.35 uA of the clock driver's remaining share is the comparator's strobe load,
+which no change in the driver removes, and 0.48 uA is the bias, so 7.5 uA of standby was not
+reached without a new mode.
+
+A clock figure that moves with the device order
+-----------------------------------------------
+
+After the clock driver was redrawn as sub-schematics, the clock bench's held_mv (the peak-to-peak
+of p1 after a late fall of en) went from 125.9 to 92.2 mV at tt, while every other figure agreed.
+The redrawn netlist, flattened back with the old node names and only its device order changed, gave
+92.2 mV too, so the difference is the solver's and not the circuit's. No row reads that figure.

@@ -8,22 +8,28 @@ The design rests on four points:
 
 1. A three-stage dual-path complementary pump in sg13_hv MOS. Each charge-transfer switch is gated by
    the flying node of the opposite path, so no stage loses a threshold. Each stage's NMOS pair sits in
-   an isolated p-well tied to the stage input, and each PMOS n-well is tied to the stage output.
+   its own isolated p-well, which two small NMOS switch to the lower flying node, and each PMOS n-well
+   is tied to the stage output. The falling phase edges are ramped, so no switch junction is forward
+   biased by more than 400 mV.
 2. The pump's phase is a state that advances by one transition per CLK edge, so an isolated decision
    moves half a cycle's charge and both phase states are rest states.
 3. A clocked StrongARM comparator decides late in each half cycle, after the packet of that edge has
    reached VOUT, and the next edge acts on the decision. One droop therefore draws one packet.
 4. In power-down the output is parked at VDD by a PMOS driven from a level shifter on VOUT, and the
    divider is cut off at its top and discharged, so that its capacitor ratio sets the tap at release.
+   Both follow the controller's release (hold) rather than PD, so that a PD pulse of any length leaves
+   the divider empty: the release comes six clock edges after PD falls.
 
 ```
- CLK --> clock_driver --strobe----------------------> comparator <-- VREF (0.6 V, 2 pF)
-  PD -+->  (input gate, phase state,  --p1, p2--> pump_core --> VOUT --> divider --tap--+
-      |     strobe delay, non-overlap,            (3 stages,    |      (top switch,     |
-      |     drivers)   ^ en                        2 paths)     |       rhigh + MIM)    | cmp
-      |                |                                        |          ^ on_b       v
-      +----------------+--------------- medboost_ctrl (sg13g2_stdcell) ----+------------> READY
-      +--> park_switch (hv level shifter on VOUT, park PMOS) ---+----------+
+ CLK --> clock_driver ---strobe----------------------> comparator <-- VREF (0.6 V, 2 pF)
+  PD -+-> (input gate, phase state, ---p1, p2---> pump_core ---> VOUT ---> divider ---tap--+
+      |    strobe delay, non-overlap,            (3 stages,       |      (top switch,       |
+      |    drivers)  ^ en                         2 paths)        |       rhigh + MIM)      | cmp
+      |              |                                            |       on_b ^   ^ hold   v
+      +--------------+---------- medboost_ctrl (sg13g2_stdcell) --|------------|---+------> READY
+                                          | hold                  |            |
+                                          +--> park_switch -------+------------+
+                                               (hv level shifter on VOUT, park PMOS)
 ```
 
 ## Pins
@@ -82,7 +88,11 @@ Two commands on a fresh machine with the tools below, from the top of the reposi
     make wakeup    # tt wake-up of the whole macro on transistors: prints its figures, plots build/wakeup_tt.png
     make check     # builds everything, runs the pytest suite, then signoff run on each configuration in signoff/
 
-`make check` is the project's test command and the one that CI runs.
+Both install the Python packages of requirements.txt first. `make check` is the project's test
+command; CI runs both commands. Runs that are too long for CI are make targets with committed
+results: `make crossings` runs the block benches at the crossings of the ranges and writes
+doc/crossings.rst, and `make settled` renews the settled state that the short whole-macro benches
+start from (rerun it after any change to a block).
 
 ## Tools
 
@@ -90,19 +100,21 @@ The project needs the sign-off command `signoff`, which judges the benches again
 in `signoff/medboost.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. A run
 that ends in SIGNOFF OPEN has every failure on the list in `signoff/pending`, which CI prints.
 
-It also needs ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang, the IHP SG13G2 kit
-under `PDK_ROOT`, and Python 3 with numpy, pytest and matplotlib.
+It also needs ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang, Magic, Netgen and
+KLayout for the drawn pump core, the IHP SG13G2 kit under `PDK_ROOT`, and Python 3 with numpy, pytest
+and matplotlib. The schematic pictures (`make schematic_plots`) also need xvfb-run.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics: pump_core, clock_driver, comparator, divider, park_switch |
+| xschem/ | leaf schematics: pump_core, clock_driver (with its sheets clock_register, clock_latch, clock_nonoverlap, clock_taper, clock_strobe), comparator, divider, park_switch |
 | spice/ | medboost.spice, the only level above the leaves |
 | rtl/ | the wake-up sequencer and pulse-skip controller in SystemVerilog |
+| layout/ | the Magic Tcl script that draws the pump core, and its picture's script |
 | bench/ | ngspice decks, one per figure group |
 | measure/ | the Python measurement package run after the whole-macro benches |
-| scripts/ | synthesis, netlist writer, settled state, CPU time log, plot |
+| scripts/ | synthesis, netlist writer, settled state, CPU time log, crossings, plots |
 | tests/ | pytest suite; tests/cases/ holds its synthetic waveforms, tests/faults/ the planted faults |
-| signoff/ | medboost.toml, the locked limits and the pending list |
-| doc/ | design review, failure notes |
+| signoff/ | medboost.toml (the whole macro), pump_core.toml (the drawn core), the locked limits and the pending list |
+| doc/ | design review, failure notes, corner crossings, plots |
