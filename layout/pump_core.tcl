@@ -2,22 +2,27 @@
 
 # stage nets by role; the left capacitor is on p1, the right one on p2
 set stages {
-    {in vin out v1   left a1 right b1}
-    {in v1  out v2   left b2 right a2}
-    {in v2  out vout left a3 right b3}
+    {in vin out v1   left a1 right b1 well w1}
+    {in v1  out v2   left b2 right a2 well w2}
+    {in v2  out vout left a3 right b3 well w3}
 }
 
-# devices of every stage: kind, row, x, w, l, nf, drain, gate, source
+# devices: stages, kind, row, x, w, l, nf, drain, gate, source
+# the right half is the left one moved by 11 um
 set devices {}
-lappend devices {nmos n -3.0 16 0.45 4 left  right in}  ;# schematic's 16/0.45, one cell for both halves
-lappend devices {nmos n  3.0 16 0.45 4 right left  in}
-lappend devices {pmos p -3.0 40 0.45 4 left  right out} ;# schematic's 40/0.45
-lappend devices {pmos p  3.0 40 0.45 4 right left  out}
+lappend devices {{1 2 3} nmos n -8.2   2 0.45  1 well  right left}  ;# schematic's 2/0.45 body switch
+lappend devices {{1 2 3} nmos n -2.8  32 0.45  8 left  right in}
+lappend devices {{1 2 3} nmos n  2.8   2 0.45  1 well  left  right}
+lappend devices {{1 2 3} nmos n  8.2  32 0.45  8 right left  in}    ;# schematic's 32/0.45
+lappend devices {{1 2}   pmos p -4.7  80 0.45  8 left  right out}   ;# schematic's 80/0.45
+lappend devices {{1 2}   pmos p  4.7  80 0.45  8 right left  out}
+lappend devices {3       pmos p -8.0 160 0.45 16 left  right out}   ;# schematic's 160/0.45 in the last stage
+lappend devices {3       pmos p  8.0 160 0.45 16 right left  out}
 
 # rows from the bottom: well, its tie, tracks from the bottom
 set rows {
-    {n isolated in  {in left right}}
-    {p nwell    out {left right out}}
+    {n isolated well {in left right well}}
+    {p nwell    out  {left right out}}
 }
 
 set cap_size 42.4 ;# the schematic's 2.7 pF cap_cmim
@@ -108,7 +113,7 @@ foreach row $rows {
     set row_right($name) -1e9
 }
 foreach dev $devices {
-    lassign $dev kind row x w l nf
+    lassign $dev - kind row x w l nf
     set cell($kind,$w,$l,$nf) [device $kind $w $l $nf]
     lassign [fingers $w $l $nf] columns gate_y reach
     set half($row) [expr {max($half($row), $w / $nf / 2.0 + 0.37)}]
@@ -159,7 +164,6 @@ for {set stage 0} {$stage < [llength $stages]} {incr stage} {
         } else {
             ring hvnwell_draw hvnsd $x1 $y1 $x2 $y2
         }
-        set ring_bottom($name) $y1
 
         set count [llength $tracks]
         for {set i 0} {$i < $count} {incr i} {
@@ -178,7 +182,8 @@ for {set stage 0} {$stage < [llength $stages]} {incr stage} {
 
     # devices
     foreach dev $devices {
-        lassign $dev kind row x w l nf drain gate source
+        lassign $dev used kind row x w l nf drain gate source
+        if {($stage + 1) ni $used} continue
         set yc [expr {$base + $centre($row)}]
         place $cell($kind,$w,$l,$nf) $x $yc
         lassign [fingers $w $l $nf] columns gate_y reach
@@ -229,15 +234,12 @@ for {set stage 0} {$stage < [llength $stages]} {incr stage} {
         place $cap_cell [expr {$side * $cap_x}] [expr {$base + $cap_plate / 2.0}]
     }
 
-    # riser on metal4: input from below to its track (and the p-well ring while it is the tie),
-    # output from its track down to the isolation ring and up to the next stage
+    # riser on metal4: input from below to its track, output from its track
+    # down to the isolation ring and up to the next stage
     set y_in $track($bottom_row,in)
     stack 0 $y_in 3 4 0.3
     stack 0 $track($top_row,out) 3 4 0.3
     stack 0 $isolation_top 1 4 0.3
-    if {[lindex $rows 0 2] eq "in"} {
-        stack 0 $ring_bottom($bottom_row) 1 4 0.3
-    }
     set from [expr {$stage == 0 ? -2.0 : $base}]
     set to [expr {$stage == [llength $stages] - 1 ? $height + 2.0 : $base + $row_pitch}]
     rect m4 -0.3 $from 0.3 [expr {$y_in + 0.3}]

@@ -22,5 +22,7 @@ while not layer.at_end():
         properties.dither_pattern = 1
     layer.next()
 
+box = view.cellview(0).layout().top_cell().dbbox()
+width = 900
 view.zoom_fit()
-view.save_image(png, 900, 1050)
+view.save_image(png, width, round(width * box.height() / box.width()) + 40)
