@@ -16,8 +16,8 @@ lappend devices {{1 2 3} nmos n  2.8   2 0.45  1 well  left  right}
 lappend devices {{1 2 3} nmos n  8.2  32 0.45  8 right left  in}    ;# schematic's 32/0.45
 lappend devices {{1 2}   pmos p -4.7  80 0.45  8 left  right out}   ;# schematic's 80/0.45
 lappend devices {{1 2}   pmos p  4.7  80 0.45  8 right left  out}
-lappend devices {3       pmos p -8.0 160 0.45 16 left  right out}   ;# schematic's 160/0.45 in the last stage
-lappend devices {3       pmos p  8.0 160 0.45 16 right left  out}
+lappend devices {3       pmos p -7.2 140 0.45 14 left  right out}   ;# schematic's 140/0.45 in the last stage
+lappend devices {3       pmos p  7.2 140 0.45 14 right left  out}
 
 # rows from the bottom: well, its tie, tracks from the bottom
 set rows {
