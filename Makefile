@@ -77,11 +77,12 @@ test: python
 	$(PYTHON) -m pytest -q tests
 
 check: all python test
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
-	$(PYTHON) scripts/cpu_times.py build/signoff
+	  signoff run $$config || status=1; \
+	done; \
+	$(PYTHON) scripts/cpu_times.py build/signoff || status=1; \
+	exit $$status
 
 # settled state for the short whole-macro benches (committed; rerun after any block change)
 settled: all

@@ -9,8 +9,10 @@ from pathlib import Path
 def main():
     top = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
     seconds, runs, missing = defaultdict(float), defaultdict(int), []
-    for log in sorted([*top.glob("*/spec/*/*/run.log"), *top.glob("*/spec/*/*/stress.log")]):
-        bench = log.parent.parent.name
+    logs = [*top.glob("*/spec/*/*/run.log"), *top.glob("*/spec/*/*/stress.log")]
+    # only the sign-off runs of each configuration, not the single-bench runs of signoff sim
+    for log in sorted(log for log in logs if "." not in log.relative_to(top).parts[0]):
+        bench = f"{log.relative_to(top).parts[0]}/{log.parent.parent.name}"
         found = re.findall(r"Total analysis time \(seconds\) = ([\d.eE+-]+)", log.read_text(errors="replace"))
         if not found:
             missing.append(str(log))
@@ -20,10 +22,10 @@ def main():
     if not seconds and not missing:
         print(f"cpu_times: no ngspice run under {top}")
         return 1
-    print(f"{'bench':<14}{'runs':>6}{'cpu s':>10}")
+    print(f"{'bench':<24}{'runs':>6}{'cpu s':>10}")
     for bench in sorted(seconds):
-        print(f"{bench:<14}{runs[bench]:>6}{seconds[bench]:>10.1f}")
-    print(f"{'total':<14}{sum(runs.values()):>6}{sum(seconds.values()):>10.1f}")
+        print(f"{bench:<24}{runs[bench]:>6}{seconds[bench]:>10.1f}")
+    print(f"{'total':<24}{sum(runs.values()):>6}{sum(seconds.values()):>10.1f}")
     for log in missing:
         print(f"no CPU time in {log}")
     return 0
