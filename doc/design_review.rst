@@ -114,7 +114,9 @@ or run that shows it. Figures come from the runs named in doc/failures.rst.
      - Flat out at 2.4 V and fast_hot the flying nodes reach 758 mV below their p-well and 549 mV
        above their n-well, and 835 mV at tt with VOUT at 1.5 V.
      - high
-     - FIXTEXT_F1
+     - Each stage's p-well is its own node, switched to the lower flying node by two 2/0.45 um NMOS
+       (body control); wider switches (32 um NMOS, 80 um PMOS, 140 um in stage 3); the falling
+       phase edge is ramped. The n-wells stay on the stage outputs.
      - pump bench at every corner and held VOUT (row well_forward_bias); regulation bench at 0 and
        20 uA and wake-up bench (vfwd_mv); bipolar bench
    * - F2
@@ -129,7 +131,9 @@ or run that shows it. Figures come from the runs named in doc/failures.rst.
      - The 1 us average at 10 uA sits 44 mV under 2.40 V, and mean - 3 sigma of the mismatch run is
        2.231 V.
      - medium
-     - FIXTEXT_F3
+     - The divider's trip moved from 2.352 to 2.395 V (36 of 48 segments). The comparator's own
+       offset sigma measured 3.76 mV, not about 10 mV; a larger input pair raised it (see
+       doc/failures.rst), so its sizes stay.
      - regulation_mismatch; offset bench (row comparator_offset); divider bench (vtrip_v)
    * - F4
      - A fresh clone's main command stops on a missing Python package.
@@ -142,7 +146,9 @@ or run that shows it. Figures come from the runs named in doc/failures.rst.
      - CI takes 44 minutes on 8 cores; a whole-macro run costs 37 CPU seconds per simulated
        microsecond and the mismatch samples run 3 us each.
      - medium
-     - FIXTEXT_F5
+     - Loaded regulation runs and mismatch samples end 1.6 us after the settled start; the largest
+       step is 1 ns instead of the 0.2 ns print step; the time points per half cycle were counted
+       against the CLK phase (doc/failures.rst).
      - CPU time per bench in the CI log (scripts/cpu_times.py)
    * - F6
      - Every leaf schematic is a grid of unconnected devices with net labels.
@@ -154,7 +160,8 @@ or run that shows it. Figures come from the runs named in doc/failures.rst.
      - The kit's isolbox was dropped from the pump core because it stopped whole-macro runs once
        forward biased.
      - medium
-     - FIXTEXT_F7
+     - Not tried again: Magic's SG13G2 rules extract no isolbox, so the drawn core could not match
+       one in LVS, and the extraction carries no isolation junction. Listed as pending.
      - pump bench at every corner; LVS of the drawn core
    * - F8
      - The parasitic PNP of each PMOS drain and NPN of each NMOS drain are not in any bench.
