@@ -230,3 +230,22 @@ After the clock driver was redrawn as sub-schematics, the clock bench's held_mv 
 of p1 after a late fall of en) went from 125.9 to 92.2 mV at tt, while every other figure agreed.
 The redrawn netlist, flattened back with the old node names and only its device order changed, gave
 92.2 mV too, so the difference is the solver's and not the circuit's. No row reads that figure.
+
+Solver stops at the strobe
+--------------------------
+
+Whole-macro runs stopped with 'timestep too small' at scattered times: the stress run at slow_cold
+at 4.23 us on the first cut, then at 1.08, 1.33, 2.83 and 7.76 us as the blocks changed, and a
+fast_hot wake-up at 0.68 us. Every stop came 10 to 13 ns after a CLK edge, as the strobe path
+switched after a quiet stretch in which the step had grown to its cap, and ngspice named a node of
+the bench's clock buffer (clk, its inner node or its supply branch), which sat at a rail with its
+on-device at zero drain voltage. The stops are deterministic for a given deck but move with any
+change of it, even of the stop time. A 1 TOhm shunt on every node, a smaller gmin, trapezoidal
+integration, tighter abstol and vntol, more iterations per time point (itl4 = 100), KLU, a larger
+pivot ratio (pivrel = 1e-2) and a tighter truncation error (trtol = 3) each moved a stop later or
+elsewhere but none removed it. The first cut's strobe path (an rppd line into a long-channel
+inverter and a transmission-gate mixer) was replaced by a starved delay and a static CMOS xor
+(Strobe delay current, above), and the stops went on. A node tolerance of 10 uV instead of 1 uV
+(vntol) took both reproducing decks (the slow_cold stress run and the fast_hot wake-up) past every
+earlier stop, which points at Newton iterations that circle within a microvolt at a rail node rather
+than at the circuit; every run now uses it.
