@@ -7,11 +7,12 @@ vdrive vdrive 0 {vdd}
 xdut vdd 0 vout clk vref pd ready medboost
 .include parked.ic
 
-* released at 0.5 us, then pulses from regulation at 3, 5.5 and 9.5 us
+* released at 0.5 us, then pulses from regulation at 2.5, 4.5 and 8 us; each release wakes the
+* output from VDD, so 1.5 us after it covers the overshoot
 vpd pd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0
-+ 3u 0 3.0002u {vdd} 3.5u {vdd} 3.5002u 0
-+ 5.5u 0 5.5002u {vdd} 7.5u {vdd} 7.5002u 0
-+ 9.5u 0 9.5002u {vdd} 19.5u {vdd} 19.5002u 0)
++ 2.5u 0 2.5002u {vdd} 3u {vdd} 3.0002u 0
++ 4.5u 0 4.5002u {vdd} 6.5u {vdd} 6.5002u 0
++ 8u 0 8.0002u {vdd} 18u {vdd} 18.0002u 0)
 
-.tran 0.2n 21.5u 0 1n
+.tran 0.2n 19.5u 0 1n
 .end

@@ -125,7 +125,7 @@ or run that shows it. Figures come from the runs named in doc/failures.rst.
      - high
      - The divider's discharge and the park switch follow the controller's release (``hold``)
        instead of PD, so both divider nodes stay discharged until six clock edges after PD falls.
-     - pdpulse bench: pulses of 2, 10, 100 and 500 ns released just before a CLK fall, at every
+     - pdpulse bench: pulses of 2, 10 and 500 ns released just before a CLK fall, at every
        corner (rows pd_pulse_peak, pd_pulse_recovery, pd_pulse_average)
    * - F3
      - The 1 us average at 10 uA sits 44 mV under 2.40 V, and mean - 3 sigma of the mismatch run is
@@ -172,7 +172,9 @@ or run that shows it. Figures come from the runs named in doc/failures.rst.
    * - F9
      - The stress run at slow_cold stops with 'timestep too small'.
      - high
-     - FIXTEXT_F9
+     - The stops came at the strobe's onset with a bench clock buffer node named; no circuit change
+       or solver setting removed them until the node tolerance went from 1 to 10 uV (vntol), which
+       every run now uses (doc/failures.rst).
      - stress bench at every corner (rows stress and park_entry)
    * - F10
      - Standby current 9.04 uA against 10 uA at tt, 5.84 uA of it in the clock driver.
