@@ -172,9 +172,9 @@ or run that shows it. Figures come from the runs named in doc/failures.rst.
    * - F9
      - The stress run at slow_cold stops with 'timestep too small'.
      - high
-     - The stops came at the strobe's onset with a bench clock buffer node named; no circuit change
-       or solver setting removed them until the node tolerance went from 1 to 10 uV (vntol), which
-       every run now uses (doc/failures.rst).
+     - Not fixed. The stops come at the strobe's onset with a bench clock buffer node named, and move
+       with any change of the deck; no circuit change or solver setting tried removed them
+       (doc/failures.rst). The runs that stop are listed as pending.
      - stress bench at every corner (rows stress and park_entry)
    * - F10
      - Standby current 9.04 uA against 10 uA at tt, 5.84 uA of it in the clock driver.

@@ -247,5 +247,6 @@ elsewhere but none removed it. The first cut's strobe path (an rppd line into a 
 inverter and a transmission-gate mixer) was replaced by a starved delay and a static CMOS xor
 (Strobe delay current, above), and the stops went on. A node tolerance of 10 uV instead of 1 uV
 (vntol) took both reproducing decks (the slow_cold stress run and the fast_hot wake-up) past every
-earlier stop, which points at Newton iterations that circle within a microvolt at a rail node rather
-than at the circuit; every run now uses it.
+earlier stop, and every run now uses it, but the CI run still stopped in the slow_cold wake-up at
+3.71 us and in the slow_cold no-load regulation run at 5.11 us, again 11 ns after an edge. The cause
+is not found, and the runs that stop are on the pending list with the rows that read them.
