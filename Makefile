@@ -35,7 +35,12 @@ build/python.stamp: requirements.txt
 # drawn pump core (Magic in batch; the generated device cells are written beside it)
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/pump_core.mag build/lvs/pump_core.spice
+layout: build/layout/pump_core.mag build/lvs/pump_core.spice build/extracted/pump_core_merged.spice
+
+# Magic's extraction with each device's fingers merged back into one instance, for the whole-macro runs
+build/extracted/pump_core_merged.spice: build/layout/pump_core.mag build/lvs/pump_core.spice scripts/merge_fingers.py
+	signoff extract signoff/pump_core.toml pump_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/pump_core.spice $@
 
 # the estimated wire loads (cparasitic) come off the drawn core, whose extraction gives the real ones
 build/lvs/pump_core.spice: build/spice/pump_core.spice
