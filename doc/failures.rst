@@ -247,6 +247,10 @@ elsewhere but none removed it. The first cut's strobe path (an rppd line into a 
 inverter and a transmission-gate mixer) was replaced by a starved delay and a static CMOS xor
 (Strobe delay current, above), and the stops went on. A node tolerance of 10 uV instead of 1 uV
 (vntol) took both reproducing decks (the slow_cold stress run and the fast_hot wake-up) past every
-earlier stop, and every run now uses it, but the CI run still stopped in the slow_cold wake-up at
-3.71 us and in the slow_cold no-load regulation run at 5.11 us, again 11 ns after an edge. The cause
-is not found, and the runs that stop are on the pending list with the rows that read them.
+earlier stop, and every run now uses it, but the CI runs still stopped: in the fast_hot wake-up at
+1.36 us, the slow_cold no-load regulation run at 5.61 us and three of the 30 mismatch samples,
+again about 11 ns after an edge. One lead is open: with the bench's kit clock buffer replaced by a
+500 ohm source resistance (same 200 ps source edges), the fast_hot wake-up deck that had stopped at
+0.68 us ran its whole 7 us without a stop, and so did a copy with the comparator's strobe held low
+to 4.9 us; each is one run, which proves nothing against stops this sparse. The cause is not found,
+and the runs that stop are on the pending list with the rows that read them.
