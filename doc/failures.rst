@@ -252,5 +252,5 @@ earlier stop, and every run now uses it, but the CI runs still stopped: in the f
 again about 11 ns after an edge. One lead is open: with the bench's kit clock buffer replaced by a
 500 ohm source resistance (same 200 ps source edges), the fast_hot wake-up deck that had stopped at
 0.68 us ran its whole 7 us without a stop, and a copy with the comparator's strobe held low had none by
-4.9 us, where it was ended; each is one run, which proves little against stops this sparse. The cause is not found,
-and the runs that stop are on the pending list with the rows that read them.
+4.9 us, where it was ended; each is one run, which proves little against stops this sparse. The
+cause is not found, and the runs that stop are on the pending list with the rows that read them.
