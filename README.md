@@ -45,41 +45,55 @@ The design rests on four points:
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet), simulated by `signoff` with the kit's
-models at its three corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, rhigh high, MIM low) and
-fast_hot (ff, 1.32 V, 85 C, rhigh low, MIM high). The run column names the bench and how it was run:
-CI is `signoff run signoff/medboost.toml`, sim is `signoff sim signoff/medboost.toml BENCH`.
+The figures come from one CI run (`.ci/run` on a clean clone, `signoff run` on both configurations)
+with the kit's models at its three corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, rhigh high,
+MIM low) and fast_hot (ff, 1.32 V, 85 C, rhigh low, MIM high). The pump core is drawn: every
+whole-macro row and the pump bench simulate Magic's extraction of it (with each device's fingers
+merged into one instance, scripts/merge_fingers.py), while the clock driver, comparator, divider,
+park switch and controller are simulated from their schematics. "stop" marks a run that ended with
+ngspice's 'timestep too small' and gave no figure (doc/failures.rst, "Solver stops at the strobe").
 
-| figure | limit | tt | slow_cold | fast_hot | run |
+| figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| VOUT 1 us after READY, 10 uA | 2.25 to 2.55 V | 2.365 V | 2.368 V | 2.374 V | wakeup, CI |
-| wake-up time, 10 uA | 4 us | 0.52 us | 0.90 us | 0.35 us | wakeup, CI |
-| ripple, 10 uA | 200 mV | 105 mV | 97 mV | 141 mV | wakeup, CI |
-| lowest 1 us average, 0 to 20 uA | 2.25 V | 2.355 V | 2.345 V | 2.359 V | regulation, CI |
-| highest 1 us average, 0 to 20 uA | 2.55 V | 2.424 V | 2.409 V | 2.447 V | regulation, CI |
-| packets for one droop, no load | 1 | 1 | 1 | 1 | regulation, CI |
-| mismatch, mean -3 to +3 sigma, 30 samples, 10 uA | 2.25 to 2.55 V | 2.231 to 2.480 V (missed) | | | regulation, CI |
-| standby current, 100 nA load | 10 uA | 9.04 uA | | | standby, sim |
-| power-down current, with Liberty leakage | 1 uA | 0.073 uA | 0.067 uA | 0.348 uA | powerdown, CI |
-| VOUT - VDD in power-down after the supply ramp | 20 mV | 0.001 mV | 0.002 mV | 0.0004 mV | powerdown, CI |
-| largest terminal voltage | 3.3 V | 2.64 V | | | stress, sim |
-| efficiency at 20 uA (stretch) | 35% | 40.2% | | | efficiency, sim |
-| comparator decision, 1 mV | 25 ns | 2.53 ns | 3.96 ns | 2.61 ns | comparator, sim |
-| comparator decision, 50 uV | 25 ns | 3.49 ns | 5.21 ns | 3.44 ns | comparator, sim |
-| divider current at 2.55 V | 0.5 uA | 0.268 uA | 0.202 uA | 0.410 uA | divider, sim |
-| pump current flat out, VOUT at 2.4 V | 20.4 uA (stretch) | 63.6 uA | 37.7 uA | 95.6 uA | pump, sim |
-| switch well forward bias, flat out | 400 mV | 655 mV (missed) | 519 mV (missed) | 758 mV (missed) | pump, sim |
+| VOUT 1 us after READY, 10 uA | 2.25 to 2.55 V | 2.424 V | 2.413 V | stop | wakeup |
+| wake-up time, 10 uA | 4 us | 0.751 us | 1.351 us | stop | wakeup |
+| ripple, 10 uA | 200 mV | 137 mV | 85 mV | stop | wakeup |
+| lowest 1 us average, 0 to 20 uA | 2.25 V | 2.412 V | 2.388 V (no load: stop) | 2.414 V | regulation |
+| highest 1 us average, 0 to 20 uA | 2.55 V | 2.545 V | 2.408 V (no load: stop) | 2.607 V (missed) | regulation |
+| packets for one droop, no load | 1 | 3 (missed) | stop | 3 (missed) | regulation |
+| mismatch, mean -3 to +3 sigma, 10 uA | 2.25 to 2.55 V | 2.303 to 2.549 V (27 of 30 samples; 3 stop) | | | regulation |
+| switch well forward bias in regulation, 0 and 20 uA | 400 mV | 307 mV | 183 mV (no load: stop) | 386 mV | regulation |
+| switch well forward bias flat out, VOUT 1.5 to 2.4 V | 400 mV | 250 mV | 168 mV | 351 mV | pump |
+| standby current, 100 nA load | 10 uA | 7.66 uA | | | standby |
+| power-down current, with Liberty leakage | 1 uA | 0.076 uA | 0.082 uA | 0.422 uA | powerdown |
+| VOUT - VDD in power-down after the supply ramp | 20 mV | 0.0008 mV | 0.0022 mV | 0.0007 mV | powerdown |
+| largest terminal voltage | 3.3 V | 2.60 V | 2.58 V | 2.76 V | stress |
+| VOUT - VDD at the end of a 10 us power-down | 20 mV | 0.005 mV | 0.006 mV | 0.014 mV | stress |
+| highest VOUT after a PD pulse of 2 ns to 500 ns | 2.65 V | 2.488 V | 2.445 V | 2.525 V | pdpulse |
+| back within 2.15 to 2.65 V after a PD pulse | 4 us | 0.73 us | 1.23 us | 0.48 us | pdpulse |
+| 1 us average 1.5 us after a PD pulse | 2.25 to 2.55 V | 2.412 to 2.413 V | 2.411 to 2.413 V | 2.420 to 2.430 V | pdpulse |
+| efficiency at 20 uA (stretch) | 35% | stop | | | efficiency |
+| comparator decision, 1 mV | 25 ns | 2.57 ns | 3.99 ns | 2.56 ns | comparator |
+| comparator decision, 50 uV | 25 ns | 3.60 ns | 5.30 ns | 3.40 ns | comparator |
+| comparator offset, sigma of 30 samples | 5 mV | 4.11 mV | | | offset |
+| divider current at 2.55 V | 0.5 uA | 0.269 uA | 0.202 uA | 0.411 uA | divider |
+| pump current flat out, VOUT at 2.4 V (stretch) | 20.4 uA | 57.7 uA | 31.2 uA | 89.5 uA | pump |
+| pump core alone, flat out at 2.4 V | 20.5 uA | 57.7 uA | 31.1 uA | 89.5 uA | pump, in signoff/pump_core.toml |
 
-The standby current divides into clock driver 5.84 uA, comparator 2.58 uA, pump input 0.38 uA and
-controller 0.24 uA; the divider draws 0.25 uA from VOUT. The figures at slow_cold and fast_hot that
-this table leaves blank are printed by every CI run. The rows that miss, and the parts that are not
-built yet (layout, the real-number model, the controller's bench, reset test and flow), are listed
-with their reasons in `signoff/pending`. Design failures met so far are in doc/failures.rst, and the
-review of the plan in doc/design_review.rst.
+The standby current divides into clock driver 4.46 uA, comparator 2.54 uA, pump input 0.41 uA and
+controller 0.25 uA; the divider draws 0.26 uA from VOUT. The wake-up's worst well forward bias is
+460 mV at tt and 384 mV at slow_cold; no row reads it. The drawn pump core measures 19,910 um2, passes
+the kit's DRC and matches its schematic in LVS. The rows that miss or stop, and the parts not built
+yet (the real-number model, the controller's bench, reset test and flow), are listed with their
+reasons in `signoff/pending`, which CI prints. Design failures are in doc/failures.rst and the
+reviews in doc/design_review.rst.
+
+![Drawn pump core](doc/pump_core_layout.png)
 
 ![VOUT and READY in the tt wake-up, 10 uA load](doc/wakeup_tt.png)
 
-The plot is the tt wake-up of the CI run (wakeup bench, schematic), drawn by scripts/plot_wakeup.py.
+The wake-up plot is the tt wake-up that `make wakeup` ran in the same CI run (extracted pump core,
+the other blocks from their schematics), drawn by scripts/plot_wakeup.py.
 
 ## Running it
 
