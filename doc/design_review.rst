@@ -18,8 +18,8 @@ Each row names the fix and the bench or row that covers it. Figures quoted come 
      - Pump NMOS on the substrate: at 1.0 to 2.4 V of source voltage the hv threshold (0.83 to
        1.10 V) exceeds the 0.94 to 1.09 V flying-node swing, so the pump stalls near 2.0 V.
      - high
-     - Each stage's NMOS pair sits in an isolated p-well (isolbox) tied to the stage input, with the
-       isolation on the stage output.
+     - Each stage's NMOS pair sits in an isolated p-well with the isolation on the stage output; the
+       p-well was tied to the stage input and now follows the lower flying node (F1).
      - pump bench with VOUT held at 1.5, 2.15 and 2.4 V at every corner (row pump_current)
    * - R2
      - Flying capacitance sized from the ideal output resistance gives 14 to 17 uA at slow_cold
@@ -82,10 +82,9 @@ Each row names the fix and the bench or row that covers it. Figures quoted come 
      - Flying nodes forward-bias the switch wells by up to 0.8 V, and the MOS models omit the
        parasitic bipolar transistors.
      - high
-     - Not yet fixed. The phase drivers have slow rising edges, which holds the n-well side to
-       0.44 V at tt, but the p-well side is set during the non-overlap gap. The bipolar devices are
-       not modelled.
-     - pump bench (vfwd_mv), listed in signoff/pending
+     - Fixed as F1 below: body control of the p-wells, wider switches and a ramped falling phase
+       edge. The bipolar injection is bounded by the bipolar bench (F8).
+     - pump bench (vfwd_mv, row well_forward_bias); bipolar bench
    * - S3
      - Nothing checks that power-down parks VOUT at VDD; the park switch's body diode alone passes
        every row.
@@ -146,16 +145,18 @@ or run that shows it. Figures come from the runs named in doc/failures.rst.
      - CI takes 44 minutes on 8 cores; a whole-macro run costs 37 CPU seconds per simulated
        microsecond and the mismatch samples run 3 us each.
      - medium
-     - Loaded regulation runs and mismatch samples end 1.6 us after the settled start; the largest
+     - Loaded regulation runs and mismatch samples end 1.3 us after the settled start; the largest
        step is 1 ns instead of the 0.2 ns print step; the time points per half cycle were counted
-       against the CLK phase (doc/failures.rst).
+       against the CLK phase; the extracted core's fingers are merged into one instance each. CI
+       still took 52 minutes (pending row ci_time).
      - CPU time per bench in the CI log (scripts/cpu_times.py)
    * - F6
      - Every leaf schematic is a grid of unconnected devices with net labels.
      - medium
      - Each leaf is drawn as a circuit, the clock driver as sub-schematics in a top drawing.
      - the sorted device lines of each netlist before and after each redraw;
-       doc/pump_core_schematic.png and doc/comparator_schematic.png (make schematic_plots)
+       doc/pump_core_schematic.png, doc/comparator_schematic.png and
+       doc/clock_driver_schematic.png (make schematic_plots)
    * - F7
      - The kit's isolbox was dropped from the pump core because it stopped whole-macro runs once
        forward biased.
