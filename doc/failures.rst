@@ -87,9 +87,11 @@ for embedded flash memory", section 2. The NMOS switches are 32 um and the PMOS 
 logic is shortened and the third taper stage's PMOS is made weak, so the falling phase edge is
 ramped and the opposite node has risen before the falling node passes the stage input. The phases
 now overlap by 1.5 to 2.7 ns at their 10% points. A 160 um stage-3 PMOS gave 338 mV at fast_hot and
-1.5 V but only 29.9 uA at slow_cold; 120 um gave 388 mV. With 140 um the worst figure is 361 mV at
-fast_hot and 1.5 V, the p-well side stays under 91 mV, and the core gives 31.1 uA at slow_cold and
-2.4 V (pump bench on the schematic, ``signoff sim ... pump --schematic``).
+1.5 V but only 29.9 uA at slow_cold; 120 um gave 388 mV. With 140 um the worst figure on the schematic
+was 361 mV at fast_hot and 1.5 V, with the p-well side under 91 mV and 31.1 uA at slow_cold and 2.4 V
+(``signoff sim ... pump --schematic``). On the extracted core in the CI run the worst is 351 mV
+(fast_hot, 1.5 V), 386 mV in regulation at fast_hot, and 460 mV during the tt wake-up, which no row
+reads.
 
 Two packets for each droop
 --------------------------
@@ -162,8 +164,15 @@ deck's 0.2 ns print step, which ngspice also takes as the largest step. A 1 ns l
 off; a 2 ns step took the same but let a fast_hot power-down run stop at the strobe (next note).
 Looser tolerances were tried and dropped: at ``reltol=1e-3`` the macro never started (VOUT fell to
 0.76 V), and ``trtol=15`` or ``reltol=3e-4`` moved the wake-up slope by under 1.5 mV but changed the
-later packet pattern. The loaded regulation runs, the mismatch samples among them, now end 1.6 us
-after the settled start, which is 0.6 us for the loop to settle plus the 1 us average.
+later packet pattern. The loaded regulation runs, the mismatch samples among them, now end 1.3 us
+after the settled start, which is 0.3 us for the loop to settle plus the 1 us average.
+
+Once the pump core was drawn, a whole-macro time point cost 44% more (a 0.5 us regulation run at tt,
+68 s against 47 s with the schematic core), because Magic writes each finger of the wide switches as
+an instance of its own, 114 instances for the core's 18 devices. The whole-macro rows now simulate
+Magic's extraction with the fingers of each device merged back into one instance with ng, w and the
+junction areas and perimeters summed (scripts/merge_fingers.py); the pump core's own configuration
+keeps Magic's netlist as it is. The whole CI run still took 52 minutes on 8 cores.
 
 Drawn core: guard rings and gate vias
 -------------------------------------
