@@ -55,7 +55,9 @@ def write_table(log):
     text = ["Corner crossings", "================", "",
             "The block benches were run once at the crossings of the specification's ranges, outside CI, by",
             "``make crossings`` (scripts/crossings.py, ``signoff sim`` on each bench at each corner). This file is",
-            "written by that script from signoff's values. The netlist column says what was simulated.", "",
+            "written by that script from signoff's values. signoff labels a run 'schematic' when any block in it",
+            "is simulated from its schematic; the pump core in these runs is its extraction, the other blocks",
+            "their schematics.", "",
             ".. list-table::", "   :header-rows: 1", "", "   * - corner", "     - process", "     - VDD",
             "     - temperature", "     - rhigh", "     - MIM", "     - crossing"]
     for name, process, vdd, temp, res, cap, what in CORNERS:
