@@ -83,7 +83,8 @@ ngspice's 'timestep too small' and gave no figure (doc/failures.rst, "Solver sto
 The standby current divides into clock driver 4.46 uA, comparator 2.54 uA, pump input 0.41 uA and
 controller 0.25 uA; the divider draws 0.26 uA from VOUT. The wake-up's worst well forward bias is
 460 mV at tt and 384 mV at slow_cold; no row reads it. The drawn pump core measures 19,910 um2, passes
-the kit's DRC and matches its schematic in LVS. The rows that miss or stop, and the parts not built
+the kit's DRC and matches its schematic in LVS. The block benches (comparator, divider, pump,
+powerdown) hold every row at the crossings of the ranges as well (doc/crossings.rst, `make crossings`). The rows that miss or stop, and the parts not built
 yet (the real-number model, the controller's bench, reset test and flow), are listed with their
 reasons in `signoff/pending`, which CI prints. Design failures are in doc/failures.rst and the
 reviews in doc/design_review.rst.
