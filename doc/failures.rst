@@ -263,3 +263,29 @@ again about 11 ns after an edge. One lead is open: with the bench's kit clock bu
 0.68 us ran its whole 7 us without a stop, and a copy with the comparator's strobe held low had none by
 4.9 us, where it was ended; each is one run, which proves little against stops this sparse. The
 cause is not found, and the runs that stop are on the pending list with the rows that read them.
+
+More packets per droop at no load
+---------------------------------
+
+The CI run after the well fix found up to 3 packets for one droop at no load at tt and fast_hot
+(row packet_per_droop, 1 in the first cut), and a highest 1 us average of 2.607 V at fast_hot with no
+load against 2.55 V. Three changes land together there and were not separated: the falling phase
+edge is now ramped, so each packet reaches VOUT later; the new strobe comes 9.7 ns after the edge at
+tt instead of 11.4 ns, so the comparator decides while 8% of the packet is still arriving (clock
+bench, settle_pct); and the trip moved up from 2.352 to 2.395 V. Not fixed yet: a later strobe is
+the first thing to try.
+
+Settled state with nodes the extraction lacks
+---------------------------------------------
+
+The first regulation runs on the drawn core were all voided by ngspice's 'IC on non-existent node'
+for nodes inside the schematic's capacitors (xdut.xpump.xc1.1), which the extracted core does not
+have. scripts/settled_ic.py now leaves out the numbered nodes inside kit devices, and the settled
+state was made again on the extracted core.
+
+Layout fault no longer built
+----------------------------
+
+Once ``make layout`` also wrote the merged extraction through ``signoff extract``, the planted p-well
+tie fault broke the build itself (its LVS fails inside the build), which signoff counts as no catch.
+The fault's build now makes only the layout and the LVS netlist, and LVS catches it.

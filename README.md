@@ -45,7 +45,8 @@ The design rests on four points:
 
 ## Results
 
-The figures come from one CI run (`.ci/run` on a clean clone, `signoff run` on both configurations)
+The figures come from one CI run (`.ci/run` on a clean clone of commit cb7c016, `signoff run` on both
+configurations; that run ended in SIGNOFF FAIL before the pending list was brought up to it)
 with the kit's models at its three corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, rhigh high,
 MIM low) and fast_hot (ff, 1.32 V, 85 C, rhigh low, MIM high). The pump core is drawn: every
 whole-macro row and the pump bench simulate Magic's extraction of it (with each device's fingers
@@ -53,32 +54,32 @@ merged into one instance, scripts/merge_fingers.py), while the clock driver, com
 park switch and controller are simulated from their schematics. "stop" marks a run that ended with
 ngspice's 'timestep too small' and gave no figure (doc/failures.rst, "Solver stops at the strobe").
 
-| figure | limit | tt | slow_cold | fast_hot | bench |
-|---|---|---|---|---|---|
-| VOUT 1 us after READY, 10 uA | 2.25 to 2.55 V | 2.424 V | 2.413 V | stop | wakeup |
-| wake-up time, 10 uA | 4 us | 0.751 us | 1.351 us | stop | wakeup |
-| ripple, 10 uA | 200 mV | 137 mV | 85 mV | stop | wakeup |
-| lowest 1 us average, 0 to 20 uA | 2.25 V | 2.412 V | 2.388 V (no load: stop) | 2.414 V | regulation |
-| highest 1 us average, 0 to 20 uA | 2.55 V | 2.545 V | 2.408 V (no load: stop) | 2.607 V (missed) | regulation |
-| packets for one droop, no load | 1 | 3 (missed) | stop | 3 (missed) | regulation |
-| mismatch, mean -3 to +3 sigma, 10 uA | 2.25 to 2.55 V | 2.303 to 2.549 V (27 of 30 samples; 3 stop) | | | regulation |
-| switch well forward bias in regulation, 0 and 20 uA | 400 mV | 307 mV | 183 mV (no load: stop) | 386 mV | regulation |
-| switch well forward bias flat out, VOUT 1.5 to 2.4 V | 400 mV | 250 mV | 168 mV | 351 mV | pump |
-| standby current, 100 nA load | 10 uA | 7.66 uA | | | standby |
-| power-down current, with Liberty leakage | 1 uA | 0.076 uA | 0.082 uA | 0.422 uA | powerdown |
-| VOUT - VDD in power-down after the supply ramp | 20 mV | 0.0008 mV | 0.0022 mV | 0.0007 mV | powerdown |
-| largest terminal voltage | 3.3 V | 2.60 V | 2.58 V | 2.76 V | stress |
-| VOUT - VDD at the end of a 10 us power-down | 20 mV | 0.005 mV | 0.006 mV | 0.014 mV | stress |
-| highest VOUT after a PD pulse of 2 ns to 500 ns | 2.65 V | 2.488 V | 2.445 V | 2.525 V | pdpulse |
-| back within 2.15 to 2.65 V after a PD pulse | 4 us | 0.73 us | 1.23 us | 0.48 us | pdpulse |
-| 1 us average 1.5 us after a PD pulse | 2.25 to 2.55 V | 2.412 to 2.413 V | 2.411 to 2.413 V | 2.420 to 2.430 V | pdpulse |
-| efficiency at 20 uA (stretch) | 35% | stop | | | efficiency |
-| comparator decision, 1 mV | 25 ns | 2.57 ns | 3.99 ns | 2.56 ns | comparator |
-| comparator decision, 50 uV | 25 ns | 3.60 ns | 5.30 ns | 3.40 ns | comparator |
-| comparator offset, sigma of 30 samples | 5 mV | 4.11 mV | | | offset |
-| divider current at 2.55 V | 0.5 uA | 0.269 uA | 0.202 uA | 0.411 uA | divider |
-| pump current flat out, VOUT at 2.4 V (stretch) | 20.4 uA | 57.7 uA | 31.2 uA | 89.5 uA | pump |
-| pump core alone, flat out at 2.4 V | 20.5 uA | 57.7 uA | 31.1 uA | 89.5 uA | pump, in signoff/pump_core.toml |
+| figure | limit | tt | slow_cold | fast_hot | bench of the CI run | netlist |
+|---|---|---|---|---|---|---|
+| VOUT 1 us after READY, 10 uA | 2.25 to 2.55 V | 2.424 V | 2.413 V | stop | wakeup | extracted core |
+| wake-up time, 10 uA | 4 us | 0.751 us | 1.351 us | stop | wakeup | extracted core |
+| ripple, 10 uA | 200 mV | 137 mV | 85 mV | stop | wakeup | extracted core |
+| lowest 1 us average, 0 to 20 uA | 2.25 V | 2.412 V | 2.388 V (no load: stop) | 2.414 V | regulation | extracted core |
+| highest 1 us average, 0 to 20 uA | 2.55 V | 2.545 V | 2.408 V (no load: stop) | 2.607 V (missed) | regulation | extracted core |
+| packets for one droop, no load | 1 | 3 (missed) | stop | 3 (missed) | regulation | extracted core |
+| mismatch, mean -3 to +3 sigma, 10 uA | 2.25 to 2.55 V | 2.303 to 2.549 V (27 of 30 samples; 3 stop) | | | regulation | extracted core |
+| switch well forward bias in regulation, 0 and 20 uA | 400 mV | 307 mV | 183 mV (no load: stop) | 386 mV | regulation | extracted core |
+| switch well forward bias flat out, VOUT 1.5 to 2.4 V | 400 mV | 250 mV | 168 mV | 351 mV | pump | extracted core |
+| standby current, 100 nA load | 10 uA | 7.66 uA | | | standby | extracted core |
+| power-down current, with Liberty leakage | 1 uA | 0.076 uA | 0.082 uA | 0.422 uA | powerdown | extracted core |
+| VOUT - VDD in power-down after the supply ramp | 20 mV | 0.0008 mV | 0.0022 mV | 0.0007 mV | powerdown | extracted core |
+| largest terminal voltage | 3.3 V | 2.60 V | 2.58 V | 2.76 V | stress | extracted core |
+| VOUT - VDD at the end of a 10 us power-down | 20 mV | 0.005 mV | 0.006 mV | 0.014 mV | stress | extracted core |
+| highest VOUT after a PD pulse of 2 ns to 500 ns | 2.65 V | 2.488 V | 2.445 V | 2.525 V | pdpulse | extracted core |
+| back within 2.15 to 2.65 V after a PD pulse | 4 us | 0.73 us | 1.23 us | 0.48 us | pdpulse | extracted core |
+| 1 us average 1.5 us after a PD pulse | 2.25 to 2.55 V | 2.412 to 2.413 V | 2.411 to 2.413 V | 2.420 to 2.430 V | pdpulse | extracted core |
+| efficiency at 20 uA (stretch) | 35% | stop | | | efficiency | extracted core |
+| comparator decision, 1 mV | 25 ns | 2.57 ns | 3.99 ns | 2.56 ns | comparator | schematic |
+| comparator decision, 50 uV | 25 ns | 3.60 ns | 5.30 ns | 3.40 ns | comparator | schematic |
+| comparator offset, sigma of 30 samples | 5 mV | 4.11 mV | | | offset | schematic |
+| divider current at 2.55 V | 0.5 uA | 0.269 uA | 0.202 uA | 0.411 uA | divider | schematic |
+| pump current flat out, VOUT at 2.4 V (stretch) | 20.4 uA | 57.7 uA | 31.2 uA | 89.5 uA | pump | extracted core |
+| pump core alone, flat out at 2.4 V | 20.5 uA | 57.7 uA | 31.1 uA | 89.5 uA | pump, in signoff/pump_core.toml | extracted core |
 
 The standby current divides into clock driver 4.46 uA, comparator 2.54 uA, pump input 0.41 uA and
 controller 0.25 uA; the divider draws 0.26 uA from VOUT. The wake-up's worst well forward bias is
