@@ -60,10 +60,10 @@ def wakeup(arguments, waves):
 
 def pdpulse(arguments, waves):
     vdd, t, vout = _vdd(arguments), waves.time, waves["v(vout)"]
-    falls = figures.edges(t, waves["v(pd)"], vdd / 2)
-    if falls.size != 2:
-        raise MeasureError(f"pd crosses half the supply {falls.size} times; one pulse was expected")
-    start, release = falls
+    crossings = figures.edges(t, waves["v(pd)"], vdd / 2)
+    if crossings.size != 2:
+        raise MeasureError(f"pd crosses half the supply {crossings.size} times; one pulse was expected")
+    start, release = crossings
     if t[-1] < release + RECOVERY - 1e-12:
         raise MeasureError(f"the run ends {(t[-1] - release) * 1e6:.3f} us after the pulse, short of {RECOVERY * 1e6:g} us")
     print(f"tpd_ns = {(release - start) * 1e9:.2f}")

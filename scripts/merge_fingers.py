@@ -2,7 +2,7 @@
 # Merges the fingers of each extracted MOS back into one device (same gate, bulk, model and length,
 # the same two diffusion nets in either order), with ng the finger count and w, ad, as, pd and ps
 # summed. Magic writes a multi-finger device as one instance a finger, which costs each whole-macro
-# time point a third more for the same circuit. Everything else is copied as it is.
+# time point about 44% more for the same circuit. Everything else is copied as it is.
 # Usage: merge_fingers.py EXTRACTED MERGED
 
 import re
@@ -20,35 +20,32 @@ def number(text):
 
 
 def merge(lines):
-    groups, order, kept = {}, [], []
+    groups, kept = {}, []
     for line in lines:
         words = line.split()
-        if len(words) > 5 and words[0][0] in "Xx" and words[5].startswith(("sg13_hv_", "sg13_lv_")):
-            drain, gate, source, bulk, model = words[1:6]
-            values = dict(word.split("=", 1) for word in words[6:])
-            if "ng" in values or values.get("m", "1") != "1":
-                raise SystemExit(f"merge_fingers: {words[0]} already has ng or m")
-            key = (frozenset((drain, source)), gate, bulk, model, values["l"])
-            if key not in groups:
-                groups[key] = {"drain": drain, "source": source, "fingers": []}
-                order.append(key)
-                line = key
-            else:
-                line = None
-            if drain != groups[key]["drain"]:
-                values["ad"], values["as"] = values["as"], values["ad"]
-                values["pd"], values["ps"] = values["ps"], values["pd"]
-            groups[key]["fingers"].append(values)
-        if line is not None:
+        if not (len(words) > 5 and words[0][0] in "Xx" and words[5].startswith(("sg13_hv_", "sg13_lv_"))):
             kept.append(line)
-    return [line if isinstance(line, str) else _device(order.index(line), groups[line], line) for line in kept]
+            continue
+        drain, gate, source, bulk, model = words[1:6]
+        values = dict(word.split("=", 1) for word in words[6:])
+        if "ng" in values or values.get("m", "1") != "1":
+            raise SystemExit(f"merge_fingers: {words[0]} already has ng or m")
+        key = (frozenset((drain, source)), gate, bulk, model, values["l"])
+        if key not in groups:
+            groups[key] = {"number": len(groups), "drain": drain, "source": source, "fingers": []}
+            kept.append(key)
+        if drain != groups[key]["drain"]:
+            values["ad"], values["as"] = values["as"], values["ad"]
+            values["pd"], values["ps"] = values["ps"], values["pd"]
+        groups[key]["fingers"].append(values)
+    return [line if isinstance(line, str) else _device(groups[line], line) for line in kept]
 
 
-def _device(count, group, key):
+def _device(group, key):
     _, gate, bulk, model, length = key
     total = {name: sum(number(finger[name]) for finger in group["fingers"]) for name in ("w", "ad", "as", "pd", "ps")}
-    return (f"XM{count} {group['drain']} {gate} {group['source']} {bulk} {model} w={total['w']:.6g} l={length} "
-            f"ng={len(group['fingers'])} ad={total['ad']:.6g} as={total['as']:.6g} pd={total['pd']:.6g} "
+    return (f"XM{group['number']} {group['drain']} {gate} {group['source']} {bulk} {model} w={total['w']:.6g} "
+            f"l={length} ng={len(group['fingers'])} ad={total['ad']:.6g} as={total['as']:.6g} pd={total['pd']:.6g} "
             f"ps={total['ps']:.6g} pre_layout=0")
 
 
