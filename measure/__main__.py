@@ -35,8 +35,9 @@ def _well_pairs(waves):
 
 
 def _packets(waves, vdd):
-    """Phase transitions: each moves one packet."""
-    return figures.edges(waves.time, waves["v(xdut.p1)"], vdd / 2)
+    """Phase transitions: each moves one packet. The ramped falling edge can bounce at mid supply
+    while its packet passes, so a transition has to cross both a quarter and three quarters of VDD."""
+    return figures.transitions(waves.time, waves["v(xdut.p1)"], 0.25 * vdd, 0.75 * vdd)
 
 
 def wakeup(arguments, waves):

@@ -80,6 +80,21 @@ def edges(t, v, level):
     return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
+def transitions(t, v, low, high):
+    """Times at which v completes a swing from below low to above high or back, each taken where it
+    crosses the level it enters; a bounce that stays between the two levels is not a transition."""
+    if not low < high:
+        raise MeasureError(f"the levels {low:g} and {high:g} leave no band between them")
+    zone = np.where(v < low, -1, np.where(v > high, 1, 0))
+    outside = np.nonzero(zone)[0]
+    if not outside.size:
+        return np.array([])
+    zones = zone[outside]
+    k = outside[np.nonzero(zones[1:] != zones[:-1])[0] + 1]
+    level = np.where(zone[k] > 0, high, low)
+    return t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1])
+
+
 def burst_lengths(packet_times, clock_half_period):
     """Numbers of packets in each run of packets on consecutive clock edges."""
     times = np.sort(np.asarray(packet_times, dtype=float))

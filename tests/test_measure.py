@@ -105,6 +105,23 @@ def test_bursts_split_on_skipped_edges():
     assert figures.burst_lengths(times[::-1], half) == [3, 1, 2]
 
 
+def test_transitions_count_a_bouncing_edge_once():
+    # a fall that bounces from 0.40 back up to 0.65 before it goes on, then a clean rise
+    t = np.arange(8.0)
+    v = np.array([1.2, 0.8, 0.40, 0.65, 0.2, 0.0, 1.2, 1.2])
+    times = figures.transitions(t, v, 0.3, 0.9)
+    assert times == pytest.approx([3 + 0.35 / 0.45, 5 + 0.9 / 1.2])
+    assert figures.edges(t, v, 0.6).size == 4
+    assert figures.transitions(t, v[::-1], 0.3, 0.9) == pytest.approx([1 + 0.9 / 1.2, 6 + 0.1 / 0.4])
+
+
+def test_transitions_need_a_band():
+    t = np.arange(3.0)
+    with pytest.raises(MeasureError):
+        figures.transitions(t, np.array([0.0, 1.0, 0.0]), 0.6, 0.6)
+    assert figures.transitions(t, np.full(3, 0.5), 0.3, 0.9).size == 0
+
+
 def test_whole_periods_run_from_burst_to_burst():
     half = 25e-9
     times = np.array([0, 1, 40, 41, 80]) * half
