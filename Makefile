@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := pump_core clock_driver comparator divider park_switch
 CONFIG := signoff/medboost.toml
 
-.PHONY: all netlist synth layout layout_plot schematic_plots python check test wakeup settled crossings clean
+.PHONY: all netlist synth layout layout_plot schematic_plots python check test wakeup settled crossings flow clean
 
 all: netlist synth layout
 
@@ -74,6 +74,11 @@ build/synth/medboost_ctrl.json: rtl/medboost_ctrl.sv scripts/synth.tcl
 build/spice/medboost_ctrl.spice: build/synth/medboost_ctrl.json scripts/cells_to_spice.py
 	@mkdir -p build/spice
 	$(PYTHON) scripts/cells_to_spice.py $< medboost_ctrl $(KIT_CELLS) $@
+
+# controller through the stock OpenROAD flow at its slow and fast corners (its make lvs fails as installed and is not run)
+flow:
+	flow/run.sh
+	$(PYTHON) scripts/flow_figures.py build/flow
 
 # tests and sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
