@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := pump_core clock_driver comparator divider park_switch
 CONFIG := signoff/medboost.toml
 
-.PHONY: all netlist synth layout layout_plot schematic_plots python check test wakeup settled crossings clean
+.PHONY: all netlist synth layout layout_plot schematic_plots python check test wakeup settled crossings logic clean
 
 all: netlist synth layout
 
@@ -74,6 +74,10 @@ build/synth/medboost_ctrl.json: rtl/medboost_ctrl.sv scripts/synth.tcl
 build/spice/medboost_ctrl.spice: build/synth/medboost_ctrl.json scripts/cells_to_spice.py
 	@mkdir -p build/spice
 	$(PYTHON) scripts/cells_to_spice.py $< medboost_ctrl $(KIT_CELLS) $@
+
+# reset test and testbench of the controller, in Icarus
+logic: synth python
+	$(PYTHON) scripts/logic_run.py --out build/logic
 
 # tests and sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
