@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := pump_core clock_driver comparator divider park_switch
 CONFIG := signoff/medboost.toml
 
-.PHONY: all netlist synth layout layout_plot schematic_plots python check test wakeup settled crossings flow clean
+.PHONY: all netlist synth layout layout_plot schematic_plots python check test wakeup settled crossings flow logic clean
 
 all: netlist synth layout
 
@@ -79,6 +79,10 @@ build/spice/medboost_ctrl.spice: build/synth/medboost_ctrl.json scripts/cells_to
 flow:
 	flow/run.sh
 	$(PYTHON) scripts/flow_figures.py build/flow
+
+# reset test and testbench of the controller, in Icarus
+logic: synth python
+	$(PYTHON) scripts/logic_run.py --out build/logic
 
 # tests and sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
