@@ -43,7 +43,7 @@ xcmpload cmp_b cmp vlogic 0 sg13g2_inv_1
 .ic v(xpump.a3)={vdd+2*(vhold-vdd)/3} v(xpump.b3)={vdd+2*(vhold-vdd)/3}
 
 .save v(p1) v(p2) v(ck) v(strobe) i(vhold) i(vdrv)
-.tran 0.2n 660n 0 2n
+.tran 0.2n 660n 0 0.5n
 
 * flat out over three whole cycles
 .meas tran iout_avg avg i(vhold) from=110n to=260n

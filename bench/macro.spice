@@ -1,6 +1,10 @@
 * drivers and load around the macro; the deck supplies vdd, vdrive, pd_source and xdut
 .include ../spice/medboost.spice
 
+* Whole-macro decks cap the time step at 0.5 ns. At 1 ns the first step into the strobe's onset
+* after a quiet stretch could settle the clock driver's edge latch on its other state, or stop
+* the run with 'timestep too small'.
+
 * clock through a kit buffer on its own supply
 vclk clk_source 0 pulse(0 {vdd} 20n 200p 200p 24.8n 50n)
 xclkbuf clk clk_source vdrive 0 sg13g2_buf_4

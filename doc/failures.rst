@@ -161,7 +161,8 @@ nanosecond after the CLK edge (the kit buffer that drives CLK, the clock driver'
 transmission-gate latches), 15% at 2 to 3 ns (the phase edges) and 27% at 8 to 18 ns (strobe and
 comparator). The pump's own charge transfer takes few. Between the edges the step was held at the
 deck's 0.2 ns print step, which ngspice also takes as the largest step. A 1 ns largest step took 20%
-off; a 2 ns step took the same but let a fast_hot power-down run stop at the strobe (next note).
+off; a 2 ns step took the same but let a fast_hot power-down run stop at the strobe. The cap is now
+0.5 ns, since 1 ns let the solver stop or flip a latch at the strobe (Solver stops at the strobe).
 Looser tolerances were tried and dropped: at ``reltol=1e-3`` the macro never started (VOUT fell to
 0.76 V), and ``trtol=15`` or ``reltol=3e-4`` moved the wake-up slope by under 1.5 mV but changed the
 later packet pattern. The loaded regulation runs, the mismatch samples among them, now end 1.3 us
@@ -244,36 +245,45 @@ Solver stops at the strobe
 --------------------------
 
 Whole-macro runs stopped with 'timestep too small' at scattered times: the stress run at slow_cold
-at 4.23 us on the first cut, then at 1.08, 1.33, 2.83 and 7.76 us as the blocks changed, and a
-fast_hot wake-up at 0.68 us. Every stop came 10 to 13 ns after a CLK edge, as the strobe path
-switched after a quiet stretch in which the step had grown to its cap, and ngspice named a node of
-the bench's clock buffer (clk, its inner node or its supply branch), which sat at a rail with its
-on-device at zero drain voltage. The stops are deterministic for a given deck but move with any
-change of it, even of the stop time. A 1 TOhm shunt on every node, a smaller gmin, trapezoidal
-integration, tighter abstol and vntol, more iterations per time point (itl4 = 100), KLU, a larger
-pivot ratio (pivrel = 1e-2) and a tighter truncation error (trtol = 3) each moved a stop later or
-elsewhere but none removed it. The first cut's strobe path (an rppd line into a long-channel
-inverter and a transmission-gate mixer) was replaced by a starved delay and a static CMOS xor
-(Strobe delay current, above), and the stops went on. A node tolerance of 10 uV instead of 1 uV
-(vntol) took both reproducing decks (the slow_cold stress run and the fast_hot wake-up) past every
-earlier stop, and every run now uses it, but the CI runs still stopped: in the fast_hot wake-up at
-1.36 us, the slow_cold no-load regulation run at 5.61 us and three of the 30 mismatch samples,
-again about 11 ns after an edge. One lead is open: with the bench's kit clock buffer replaced by a
-500 ohm source resistance (same 200 ps source edges), the fast_hot wake-up deck that had stopped at
-0.68 us ran its whole 7 us without a stop, and a copy with the comparator's strobe held low had none by
-4.9 us, where it was ended; each is one run, which proves little against stops this sparse. The
-cause is not found, and the runs that stop are on the pending list with the rows that read them.
+at 4.23 us on the first cut, then at 1.08, 1.33, 2.83 and 7.76 us as the blocks changed, a fast_hot
+wake-up at 0.68 and later 1.36 us, the slow_cold no-load regulation run at 5.61 us, the tt efficiency
+run at 2.43 us and three of the 30 mismatch samples. Every stop came 10 to 13 ns after a CLK edge, at
+the strobe's onset after a quiet stretch in which the step had grown to its cap. The stops are
+deterministic for a given deck but move with any change of it. A 1 TOhm shunt on every node, a
+smaller gmin, trapezoidal integration, tighter abstol and vntol, itl4 = 100, KLU, pivrel = 1e-2 and
+trtol = 3 each moved a stop but none removed it, and neither did a new strobe path (a starved delay
+and a static CMOS xor) or a node tolerance of 10 uV. ngspice named a node of the bench's clock
+buffer each time, but that name does not point at the cause: with the buffer replaced by a 500 ohm
+source resistance the slow_cold no-load run stopped at 0.51 us and named clk, and with a 200 ohm,
+20 fF clock route behind the buffer it stopped at 2.01 us. An abstol of 100 pA stopped it at 6.36 us
+and a reltol of 1e-3 at 0.11 us.
 
-More packets per droop at no load
----------------------------------
+The clock driver and the comparator alone, on an ideal tap 0.2 mV above VREF at slow_cold, stopped
+the same way at 5.0 us, so neither the pump, the controller nor the divider is needed. The same
+small deck ran its 6 us clean with the step capped at 0.5 ns or 0.2 ns instead of 1 ns, and took
+fewer iterations at 0.5 ns (158,000 against 197,000 for a 1 ns run at another input that did not
+stop), since fewer steps into the strobe were rejected. The cap had been raised from 0.2 to 1 ns
+to save CPU time (Whole-macro runs cost a minute per microsecond, above). The whole-macro decks
+now cap the step at 0.5 ns, and each deck that had stopped ran to its end: the fast_hot wake-up
+(7 us), the slow_cold no-load regulation run (9 us) and the tt efficiency run (3 us). A 1.5 us tt
+wake-up took 42,740 iterations against 41,409 at 1 ns.
+
+Phase latch that flipped in one step
+------------------------------------
 
 The CI run after the well fix found up to 3 packets for one droop at no load at tt and fast_hot
 (row packet_per_droop, 1 in the first cut), and a highest 1 us average of 2.607 V at fast_hot with no
-load against 2.55 V. Three changes land together there and were not separated: the falling phase
-edge is now ramped, so each packet reaches VOUT later; the new strobe comes 9.7 ns after the edge at
-tt instead of 11.4 ns, so the comparator decides while 8% of the packet is still arriving (clock
-bench, settle_pct); and the trip moved up from 2.352 to 2.395 V. Not fixed yet: a later strobe is
-the first thing to try.
+load against 2.55 V. Two faults were behind it. The count took each crossing of mid supply by p1 as a
+packet, and the ramped falling edge bounces back over mid supply (0.50 to 0.83 V at fast_hot) while
+its packet passes, so one transition counted three times. A transition now has to cross both a
+quarter and three quarters of VDD. The packets themselves came with VOUT at 2.46 and 2.54 V, far
+above the trip, while the comparator's output stayed high and en stayed low. In the 99 ps step
+that starts the strobe's onset (2130.915 to 2131.014 ns after the settled start), every node of the
+clock driver's rising-edge latch moved by 0.5 to 1.3 V with no input moving, so the phase state
+advanced and a packet followed 3 ns later. The same deck with the step capped at 0.2 ns went 3.4 us
+with no packet, and at 0.5 ns it gave one packet in 9 us with VOUT at the trip (2.403 to 2.488 V,
+one packet for the droop). The flip was the solver's, at the same step as the stops above, and the
+0.5 ns cap removed both.
 
 Settled state with nodes the extraction lacks
 ---------------------------------------------
