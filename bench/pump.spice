@@ -50,7 +50,7 @@ xcmpload cmp_b cmp vlogic 0 sg13g2_inv_1
 
 .save v(p1) v(p2) v(ck) v(strobe) v(xpump.a1) v(xpump.b1) v(xpump.a2) v(xpump.b2) v(xpump.a3) v(xpump.b3)
 .save v(xpump.v1) v(xpump.v2) v(xpump.w1) v(xpump.w2) v(xpump.w3) i(vhold) i(vvin) i(vdrv)
-.tran 0.1n 1500n
+.tran 0.1n 1500n 0 0.5n
 
 * output and supply current over 12 whole cycles, flat out
 .meas tran iout_avg avg i(vhold) from=600n to=1200n
