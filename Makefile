@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := pump_core clock_driver comparator divider park_switch
 CONFIG := signoff/medboost.toml
 
-.PHONY: all netlist synth layout layout_plot schematic_plots python check test wakeup settled crossings flow logic clean
+.PHONY: all netlist synth layout layout_plot schematic_plots python check test wakeup settled crossings sweeps datasheet_plots flow logic clean
 
 all: netlist synth layout
 
@@ -110,6 +110,14 @@ wakeup: all python
 	signoff sim $(CONFIG) wakeup --corner tt
 	$(PYTHON) scripts/plot_wakeup.py $(WAKE_RUN)/wakeup.txt build/wakeup_tt.png
 	@echo "plot: build/wakeup_tt.png"
+
+# the datasheet's curves from the last signoff run of signoff/medboost.toml and the sweeps (committed PNGs)
+datasheet_plots: python
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/medboost/spec build/sweeps
+
+# longer transistor sweeps for the datasheet, outside CI; writes doc/sweeps.rst (committed)
+sweeps: all python
+	$(PYTHON) scripts/sweeps.py 6
 
 # block benches at the crossings of the ranges, outside CI; writes doc/crossings.rst (committed)
 crossings: all python

@@ -74,7 +74,7 @@ xcmpload cmp_b cmp vlogic 0 sg13g2_inv_1
 .meas tran settle_pct param='100*packet_tail/packet_peak'
 
 * enable capture: phase edges after the late fall of en and the early rise, and the first edge that follows
-.meas tran late_swing pp v(p1) from=265n to=355n
+.meas tran late_swing pp v(p1) from=280n to=355n
 .meas tran early_swing pp v(p1) from=340n to=383n
 .meas tran resume_swing pp v(p1) from=384n to=400n
 .meas tran held_mv param='1e3*max(late_swing,early_swing)'

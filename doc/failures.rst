@@ -285,6 +285,20 @@ with no packet, and at 0.5 ns it gave one packet in 9 us with VOUT at the trip (
 one packet for the droop). The flip was the solver's, at the same step as the stops above, and the
 0.5 ns cap removed both.
 
+Last stage's n-well in the first packet after a long skip
+---------------------------------------------------------
+
+With the 0.5 ns step cap the no-load regulation run at fast_hot gave 402.7 mV of forward bias against
+400 mV (row well_forward_bias_regulation), in its one packet after 6 us of skipping. Through the skip
+the leakage had pulled both flying nodes of the last stage to the stage input (2.01 V), so when the
+falling phase took b3 down, its NMOS pulled b3 back to 1.98 V, and the PMOS that passes a3's charge
+to VOUT (2.40 V) had 0.42 V of gate drive as the rising phase lifted a3 by 0.8 V in 0.25 ns. a3 rose
+403 mV above VOUT. The rising phase edge is now slower: the NMOS that turns on each phase driver's
+output PMOS went from 2.0 to 0.4 um (clock_taper M6). The same run gave 367.6 mV (0.8 um gave
+390.1 mV), the pump bench's worst flat out went from 351 to 317 mV at fast_hot, and the flat-out
+current at slow_cold and 2.4 V stayed at 31.2 uA. The clock bench's part of a packet left when the
+strobe rises went from 7.9% to 9.4% at tt.
+
 Settled state with nodes the extraction lacks
 ---------------------------------------------
 

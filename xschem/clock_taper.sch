@@ -123,13 +123,13 @@ spiceprefix=X
 T {weak on purpose, ramps the falling phase edge} 525 68 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 340 0 0 {name=M6
 l=0.13u
-w=2.0u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {taper 2 to 2.5} 525 348 0 0 0.15 0.15 {}
+T {weak, slows the phase rise for the last stage n-well} 525 348 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 350 200 0 1 {name=l2 sig_type=std_logic lab=drive2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 60 0 0 {name=M7
 l=0.13u
