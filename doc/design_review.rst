@@ -237,3 +237,49 @@ deck of the divider alone.
      - None: the one packet lands while the output is being parked, and the phase state is defined
        for power-up. The datasheet states that the phases go to their reset state in power-down.
      - powerdown and pdpulse benches
+
+The slower rising phase edge (clock_taper M6 from 2.0 to 0.4 um, Last stage's n-well in the first
+packet after a long skip, in doc/failures.rst) was read before it was built on by a reader who had
+no part in it, with the specification and the changed plan. That reading ran ten short decks of the
+clock driver and the schematic pump core at fast_hot, tt and slow_cold, flat out and in the first
+packet after a 6 us skip, and no whole-macro run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - E1
+     - In the first packet after a 6 us skip at fast_hot the slower rise takes the n-well side from
+       362 to 332 mV but the p-well side from 321 to 358 mV (slow_cold 171 to 248 mV), so the worse
+       side gains only 4 mV.
+     - medium
+     - None yet: both sides stay under 400 mV in every run. The row's figure is the worse of the two
+       sides (367.6 mV in the whole-macro no-load run at fast_hot with the extracted core). Stronger
+       body switches are the next step if the margin shrinks.
+     - regulation bench, no load and 20 uA, every corner (row well_forward_bias_regulation); pump bench
+   * - E2
+     - The regulation figure reads each flying node against its wells, not each p-well against its
+       NMOS sources (the stage input) or its isolation (the stage output). In a hand-set skip state
+       at slow_cold w3 rose 428 mV above v2.
+     - low
+     - The regulation and wake-up measures now print vfwd_junction_mv for those pairs (22.7 mV in the
+       fast_hot no-load run, 67.4 mV in the fast_hot wake-up); no row reads it.
+     - regulation and wakeup benches, vfwd_junction_mv
+   * - E3
+     - The change described the phases as both low for 1.5 to 2.6 ns at the 10% points; they overlap
+       there instead (the rising phase passes 10% first), and are both under 50% for 0.45 to 1.1 ns.
+     - low
+     - The description was wrong, not the circuit; the failure notes give the overlap at 10%.
+     - clock bench, gap_min_ns
+   * - E4
+     - settle_pct is the packet current at the strobe against its peak, not a share of the charge;
+       after a skip at slow_cold 19.3% of the charge arrives after the strobe, and the comparator
+       sees 27 to 33% of the packet through its input filter at the strobe, 3.7 to 4.5 mV at the tap.
+     - low
+     - The failure note names settle_pct for what it is. One packet per droop holds at no load.
+     - regulation bench, no load (row packet_per_droop)

@@ -296,8 +296,11 @@ to VOUT (2.40 V) had 0.42 V of gate drive as the rising phase lifted a3 by 0.8 V
 403 mV above VOUT. The rising phase edge is now slower: the NMOS that turns on each phase driver's
 output PMOS went from 2.0 to 0.4 um (clock_taper M6). The same run gave 367.6 mV (0.8 um gave
 390.1 mV), the pump bench's worst flat out went from 351 to 317 mV at fast_hot, and the flat-out
-current at slow_cold and 2.4 V stayed at 31.2 uA. The clock bench's part of a packet left when the
-strobe rises went from 7.9% to 9.4% at tt.
+current at slow_cold and 2.4 V stayed at 31.2 uA. The packet current left when the strobe rises,
+against the packet's peak current (clock bench, settle_pct), went from 7.9% to 9.4% at tt. The review
+of the change (E1 in doc/design_review.rst) found that the slower rise moves part of the bias to the
+p-well side of the same packet, 321 to 358 mV on the schematic core at fast_hot, and the row's
+figure takes the worse of the two sides.
 
 Settled state with nodes the extraction lacks
 ---------------------------------------------

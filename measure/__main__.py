@@ -34,6 +34,13 @@ def _well_pairs(waves):
     return pairs
 
 
+def _well_junctions(waves, vdd):
+    """Each p-well against its NMOS sources (the stage input) and its isolation (the stage output)."""
+    inputs = [vdd + 0 * waves.time, waves["v(xdut.xpump.v1)"], waves["v(xdut.xpump.v2)"]]
+    return [pair for (output, well, _), source in zip(STAGES, inputs)
+            for pair in ((waves[well], source), (waves[well], waves[output]))]
+
+
 def _packets(waves, vdd):
     """Phase transitions: each moves one packet. The ramped falling edge can bounce at mid supply
     while its packet passes, so a transition has to cross both a quarter and three quarters of VDD."""
@@ -57,6 +64,7 @@ def wakeup(arguments, waves):
     print(f"vout_peak_v = {vout[t >= arguments.release].max():.4f}")
     if arguments.wells:
         print(f"vfwd_mv = {figures.forward_bias(t, _well_pairs(waves), arguments.release, t[-1]) * 1e3:.1f}")
+        print(f"vfwd_junction_mv = {figures.forward_bias(t, _well_junctions(waves, vdd), arguments.release, t[-1]) * 1e3:.1f}")
 
 
 def pdpulse(arguments, waves):
@@ -85,6 +93,8 @@ def regulation(arguments, waves):
     print(f"ripple_mv = {figures.peak_to_peak(t, vout, arguments.start, t[-1]) * 1e3:.2f}")
     if arguments.wells:
         print(f"vfwd_mv = {figures.forward_bias(t, _well_pairs(waves), arguments.start, t[-1]) * 1e3:.1f}")
+        junctions = _well_junctions(waves, _vdd(arguments))
+        print(f"vfwd_junction_mv = {figures.forward_bias(t, junctions, arguments.start, t[-1]) * 1e3:.1f}")
     packets = _packets(waves, _vdd(arguments))
     bursts = figures.burst_lengths(packets[packets >= arguments.start], HALF_PERIOD)
     print(f"packets = {sum(bursts)}")

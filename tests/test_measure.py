@@ -84,6 +84,19 @@ def test_forward_bias_takes_the_worst_pair_in_either_order(order):
     assert figures.forward_bias(t, pairs, 0, 0.2e-6) == pytest.approx(0.3)
 
 
+def test_well_junctions_pair_each_well_with_its_stage_input_and_output():
+    from measure.__main__ import _well_junctions
+    from measure.waveform import Waveforms
+
+    t = np.array([0.0, 1.0])
+    nodes = {"v(xdut.xpump.v1)": 1.8, "v(xdut.xpump.v2)": 2.1, "v(vout)": 2.4,
+             "v(xdut.xpump.w1)": 1.1, "v(xdut.xpump.w2)": 2.0, "v(xdut.xpump.w3)": 2.5}
+    waves = Waveforms(Path("synthetic"), t, {name: np.full(2, value) for name, value in nodes.items()})
+    # w1 against VDD 1.2, w2 against v1 1.8, w3 against v2 2.1 and vout 2.4
+    assert figures.forward_bias(t, _well_junctions(waves, 1.2), 0.0, 1.0) == pytest.approx(0.4)
+    assert len(_well_junctions(waves, 1.2)) == 6
+
+
 def test_forward_bias_keeps_the_sign():
     t = np.linspace(0, 1e-6, 11)
     assert figures.forward_bias(t, [(np.zeros_like(t), np.full_like(t, 1.0))], 0, 1e-6) == pytest.approx(-1.0)
