@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Longer transistor sweeps for the datasheet, outside CI. Each runs signoff sim on one bench over a list
-# of values and the figures go to doc/sweeps.rst, a generated file; rerun with 'make sweeps'.
+# of values and the figures go to doc/sweeps.rst, a generated file; rerun with 'make sweeps'. Names after
+# the core count rerun only those sweeps and keep the other runs.
 
 import re
 import subprocess
@@ -71,13 +72,14 @@ def table(title, bench, corners, setting, values, names, out):
 
 def main():
     jobs = int(sys.argv[1]) if len(sys.argv) > 1 else 6
+    chosen = sys.argv[2:] or [sweep[0] for sweep in SWEEPS]
     text = ["Transistor sweeps", "=================", "",
             "These sweeps run the whole macro on transistors, with the pump core extracted and the other blocks",
             "from their schematics, outside CI. This file is written by scripts/sweeps.py (``make sweeps``) from",
             "the figures that each run's measurement printed. 'no value' marks a run that stopped or printed",
             "nothing, which stays in the table as a miss.", ""]
     for name, bench, corners, setting, values, names, title in SWEEPS:
-        out = run(name, bench, corners, setting, values, jobs)
+        out = run(name, bench, corners, setting, values, jobs) if name in chosen else OUT / name
         text += table(title, bench, corners, setting, values, names, out)
     (ROOT / "doc/sweeps.rst").write_text("\n".join(text))
     print("doc/sweeps.rst written")
