@@ -302,6 +302,14 @@ of the change (E1 in doc/design_review.rst) found that the slower rise moves par
 p-well side of the same packet, 321 to 358 mV on the schematic core at fast_hot, and the row's
 figure takes the worse of the two sides.
 
+Efficiency sweep counted every load as 20 uA
+--------------------------------------------
+
+The first efficiency sweep (make sweeps) gave 140.6% at 5 uA and 78.4% at 10 uA, because the
+efficiency bench's measurement took its load from a fixed --iload 20e-6 while the sweep changed the
+deck's load. The measurement now takes the load that signoff sets (SIGNOFF_ILOAD) and falls back to
+the deck's 20 uA, and the sweep was run again.
+
 Settled state with nodes the extraction lacks
 ---------------------------------------------
 
