@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := pump_core clock_driver comparator divider park_switch
 CONFIG := signoff/medboost.toml
 
-.PHONY: all netlist synth layout layout_plot schematic_plots python check test wakeup settled crossings clean
+.PHONY: all netlist synth layout layout_plot schematic_plots python check test wakeup settled crossings model records clean
 
 all: netlist synth layout
 
@@ -105,3 +105,14 @@ wakeup: all python
 # block benches at the crossings of the ranges, outside CI; writes doc/crossings.rst (committed)
 crossings: all python
 	$(PYTHON) scripts/crossings.py 6
+
+# tt parameters of the real-number model from its own bench (committed in model/params)
+MODEL_RUN := build/signoff/medboost.sim.model/spec/model/tt
+
+model: all python
+	signoff sim $(CONFIG) model --corner tt
+	cp $(MODEL_RUN)/medboost_params.svh model/params/medboost_params.svh
+
+# long runs of the model with the committed tt parameters; writes doc/model_*.csv and plots (committed)
+records: python
+	$(PYTHON) -m model.records

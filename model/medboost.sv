@@ -24,7 +24,9 @@ module medboost #(
   logic    strobe = 1'b0;
   logic    decision;
   real     tap = 0.0;
+  real     sensed = 0.0;
   real     packet = 0.0;
+  real     pumped_from = 0.0;
   real     supply_charge = 0.0;
   realtime last = 0.0;
 
@@ -45,20 +47,19 @@ module medboost #(
     .hold  (hold)
   );
 
-  // pump output current flat out, interpolated in the characterised table
-  function automatic real characteristic(input real volts, input int column);
+  // pump current flat out at a held vout (output, or drawn from vdd), interpolated in the table
+  function automatic real pump_current(input real volts, input bit from_supply);
     int k;
-    real lower, upper, slope;
+    real lower, upper;
     k = 0;
     while (k < pump_points - 2 && volts > pump_volts[k + 1]) k++;
-    lower = column ? pump_supply_amps[k] : pump_amps[k];
-    upper = column ? pump_supply_amps[k + 1] : pump_amps[k + 1];
-    slope = (upper - lower) / (pump_volts[k + 1] - pump_volts[k]);
-    return lower + slope * (volts - pump_volts[k]);
+    lower = from_supply ? pump_supply_amps[k] : pump_amps[k];
+    upper = from_supply ? pump_supply_amps[k + 1] : pump_amps[k + 1];
+    return lower + (upper - lower) * (volts - pump_volts[k]) / (pump_volts[k + 1] - pump_volts[k]);
   endfunction
 
   function automatic real capacitance();
-    return load_capacitance + output_capacitance + (parked ? 0.0 : divider_capacitance);
+    return load_capacitance + (parked ? 0.0 : divider_capacitance);
   endfunction
 
   // continuous part: packet arrival, load, divider, park switch
@@ -67,7 +68,7 @@ module medboost #(
     seconds = ($realtime - last) * 1e-9;
     last = $realtime;
     if (seconds <= 0.0) return;
-    start = vout;
+    start = sensed;
 
     arrived = packet * (1.0 - $exp(-seconds / packet_time_constant));
     packet -= arrived;
@@ -78,11 +79,13 @@ module medboost #(
       decay = $exp(-seconds / (park_resistance * capacitance()));
       supply_charge += (1.0 - decay) * (target - vout) * capacitance();
       vout = target + (vout - target) * decay;
+      sensed = vout;
       tap = 0.0;
     end else begin
       vout -= (iload + vout / divider_resistance) * seconds / capacitance();
-      tap += divider_coupling * (vout - start);
-      tap = divider_ratio * vout + (tap - divider_ratio * vout) * $exp(-seconds / divider_time_constant);
+      sensed = vout + (sensed - vout) * $exp(-seconds / divider_lag);
+      tap += divider_coupling * (sensed - start);
+      tap = divider_ratio * sensed + (tap - divider_ratio * sensed) * $exp(-seconds / divider_time_constant);
     end
 
     if (!pd) supply_charge += running_supply_current * seconds;
@@ -94,15 +97,17 @@ module medboost #(
   // update only in the nonblocking region of the same time step.
   always @(ck) begin
     advance();
-    if (en === 1'b1) transition <= #(phase_delay * 1e9) !transition;
-    strobe <= #(strobe_delay * 1e9) !strobe;
+    if (!pd && en === 1'b1) transition <= #(phase_delay * 1e9) !transition;
+    if (!pd) strobe <= #(strobe_delay * 1e9) !strobe;
   end
 
-  // one packet per phase transition
+  // One packet per phase transition. The pump's inner nodes follow the output, so a rise since
+  // the last transition costs them charge and a droop gives some back.
   always @(transition) begin
     advance();
-    packet += characteristic(vout, 0) / (2.0 * clock_frequency);
-    supply_charge += characteristic(vout, 1) / (2.0 * clock_frequency);
+    packet += $max(0.0, pump_current(vout, 1'b0) / (2.0 * clock_frequency) - internal_capacitance * (vout - pumped_from));
+    supply_charge += pump_current(vout, 1'b1) / (2.0 * clock_frequency);
+    pumped_from = vout;
   end
 
   // decision at the strobe, latched until the next one
@@ -117,7 +122,9 @@ module medboost #(
   always @(negedge parked) begin
     advance();
     vout *= (capacitance() - divider_capacitance) / capacitance();
+    sensed = vout;
     tap = divider_coupling * vout;
+    pumped_from = vout;
   end
 
 endmodule
