@@ -1,12 +1,14 @@
-pump core, clock driver and comparator flat out on a VOUT ramp up and down, for the model
-.param vtop=2.7 vturn=2.1 tramp=40n tpeak=500n tend=684n ttap=200n tflip=686n tidle=100n
+pump core, clock driver and comparator flat out on a slow VOUT ramp, for the model
+* The ramp slows at vbend, so that the current into the held VOUT steps by the output's own capacitance
+* times the change of slope.
+.param vbend=1.8 vtop=2.55 tramp=40n tbend=340n tend=1090n ttap=400n tflip=1111n tidle=110n
 
 * supplies
 vvin vin 0 {vdd}
 vdrv vdrv 0 {vdd}
 vlogic vlogic 0 {vdd}
 vcmp vcmp 0 {vdd}
-vhold vout 0 pwl(0 {vdd} {tramp} {vdd} {tpeak} {vtop} {tend} {vturn})
+vhold vout 0 pwl(0 {vdd} {tramp} {vdd} {tbend} {vbend} {tend} {vtop})
 
 * clock, power-down and enable through kit cells
 vclk clk_src 0 pulse(0 {vdd} 10n 200p 200p 24.8n 50n)

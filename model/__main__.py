@@ -14,7 +14,7 @@ from .simulate import Runner, SolverStop, deck_params, wakeup_schedule
 
 # deck and the vectors it writes
 PUMP = ("bench/model_pump.spice", "v(clk) v(p1) v(p2) v(strobe) v(cmp) v(inp) v(inn) v(vout) i(vhold) i(vvin) i(vdrv) i(vcmp)")
-DIVIDER = ("bench/model_divider.spice", "v(vout) v(tap) i(vout) i(vparked)")
+DIVIDER = ("bench/model_divider.spice", "v(vout) v(tap) i(vout) i(vparked) i(vload)")
 WAKEUP = ("bench/model_wakeup.spice", "v(vout) v(ready) v(pd) i(vdd) v(xdut.tap) v(xdut.cmp) v(xdut.strobe) v(xdut.p1) v(clk)")
 
 VREF = 0.6
@@ -27,7 +27,7 @@ RETRY_SHIFT = 50e-9
 def characterise_blocks(runner, vdd):
     pump, deck = runner.spice("pump", *PUMP), deck_params(PUMP[0])
     scalars, pumping = characterise.timing(pump, vdd, deck)
-    rows, scalars["internal_capacitance"] = characterise.steady(characterise.pump(pump, vdd, deck))
+    rows, scalars["output_capacitance"] = characterise.output_capacitance(characterise.pump(pump, vdd, deck))
     driver, comparator = characterise.idle_supply(pump, deck["tend"] + 25e-9)
     rows[:, 2] -= driver
     points = characterise.table(rows)
@@ -41,8 +41,8 @@ def characterise_blocks(runner, vdd):
     print(f"pump_1v5_ua = {at(1.5) * 1e6:.3f}")
     print(f"pump_2v15_ua = {at(2.15) * 1e6:.3f}")
     print(f"pump_2v4_ua = {at(2.4) * 1e6:.3f}")
+    print(f"output_capacitance_pf = {scalars['output_capacitance'] * 1e12:.4f}")
     print(f"pump_supply_2v4_ua = {float(np.interp(2.4, points[:, 0], points[:, 2])) * 1e6:.3f}")
-    print(f"internal_capacitance_pf = {scalars['internal_capacitance'] * 1e12:.4f}")
     print(f"packet_time_constant_ns = {scalars['packet_time_constant'] * 1e9:.3f}")
     print(f"phase_delay_ns = {scalars['phase_delay'] * 1e9:.3f}")
     print(f"strobe_delay_ns = {scalars['strobe_delay'] * 1e9:.3f}")
@@ -55,10 +55,12 @@ def characterise_blocks(runner, vdd):
     print(f"divider_lag_ns = {scalars['divider_lag'] * 1e9:.3f}")
     print(f"divider_capacitance_pf = {scalars['divider_capacitance'] * 1e12:.4f}")
     print(f"park_resistance_ohm = {scalars['park_resistance']:.1f}")
+    print(f"load_pf = {scalars['load_capacitance'] * 1e12:.3f}")
     print(f"running_supply_ua = {scalars['running_supply_current'] * 1e6:.3f}")
     print(f"threshold_v = {(VREF + scalars['comparator_offset']) / scalars['divider_ratio']:.4f}")
     scalars.pop("divider_tap_resistance")
-    return scalars, points
+    load = scalars.pop("load_capacitance")
+    return scalars, points, load
 
 
 def wakeup_figures(waves, vdd, release, supply):
@@ -97,7 +99,7 @@ def main(argv=None):
         return 1
     runner = Runner(folder, header, cells)
     try:
-        scalars, points = characterise_blocks(runner, vdd)
+        scalars, points, load = characterise_blocks(runner, vdd)
         params = folder / "medboost_params.svh"
         characterise.write_params(params, scalars, points, f"the {corner} block runs of the model bench")
         if arguments.params:
@@ -116,7 +118,7 @@ def main(argv=None):
         spice_supply = lambda start, stop: -figures.average(transistors.time, transistors["i(vdd)"], start, stop)
         measured = wakeup_figures(transistors, vdd, release, spice_supply)
 
-        program = runner.compile(folder)
+        program = runner.compile(folder, load_capacitance=load)
         model = runner.schedule(program, "model", vdd, stop, wakeup_schedule(release, wakeup["iload"]), vref=VREF)
         model_supply = lambda start, stop: (np.interp(stop, model.time, model["supply"])
                                             - np.interp(start, model.time, model["supply"])) / (stop - start)

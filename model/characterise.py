@@ -5,8 +5,8 @@ from measure.waveform import MeasureError
 
 CLOCK_FREQUENCY = 20e6
 TABLE_STEP = 0.1
-# half periods left out after each bend of the ramp, while the pump's inner nodes catch up
-SETTLING = 2
+# half periods left out at the start of the ramp, while the pump's inner nodes catch up
+SETTLING = 3
 
 
 def _next_crossing(crossings, starts, limit):
@@ -71,46 +71,41 @@ def timing(waves, vdd, deck):
 
 
 def pump(waves, vdd, deck):
-    """VOUT, its slope, and the pump's output and supply current over each half period of the ramp, flat out.
+    """VOUT, its slope, and the pump's output and supply current, flat out, over each half period of the ramp.
 
-    deck holds the ramp's start (tramp), peak (tpeak) and end (tend)."""
+    deck holds the ramp's start (tramp), bend (tbend) and end (tend)."""
     t = waves.time
-    ramp_start, ramp_peak, ramp_stop = deck["tramp"], deck["tpeak"], deck["tend"]
-    clock = figures.edges(t, waves["v(clk)"], vdd / 2)
-    rising_edges = clock[(clock >= ramp_start) & (clock <= ramp_peak)][SETTLING:]
-    falling_edges = clock[(clock >= ramp_peak) & (clock <= ramp_stop)][SETTLING:]
+    edges = figures.edges(t, waves["v(clk)"], vdd / 2)
     supply = -(waves["i(vvin)"] + waves["i(vdrv)"])
     rows = []
-    for edges in (rising_edges, falling_edges):
-        if edges.size < 4:
-            raise MeasureError("fewer than three half periods on a leg of the VOUT ramp")
-        for start, stop in zip(edges[:-1], edges[1:]):
-            slope = (np.interp(stop, t, waves["v(vout)"]) - np.interp(start, t, waves["v(vout)"])) / (stop - start)
-            rows.append((figures.average(t, waves["v(vout)"], start, stop), slope,
-                         figures.average(t, waves["i(vhold)"], start, stop), figures.average(t, supply, start, stop)))
+    for start, stop in ((deck["tramp"], deck["tbend"]), (deck["tbend"], deck["tend"])):
+        inside = edges[(edges >= start) & (edges <= stop)][SETTLING:]
+        if inside.size < 4:
+            raise MeasureError("fewer than three half periods on a part of the VOUT ramp")
+        for begin, end in zip(inside[:-1], inside[1:]):
+            slope = (np.interp(end, t, waves["v(vout)"]) - np.interp(begin, t, waves["v(vout)"])) / (end - begin)
+            rows.append((figures.average(t, waves["v(vout)"], begin, end), slope,
+                         figures.average(t, waves["i(vhold)"], begin, end), figures.average(t, supply, begin, end)))
     return np.array(rows)
 
 
-def steady(rows):
-    """The pump's current at a held VOUT, and the inner capacitance that a moving VOUT charges.
+def output_capacitance(rows, span=0.3):
+    """The pump's own capacitance at VOUT, from the step of the output current where the ramp's slope changes.
 
-    On the rising leg the inner nodes take C dV/dt from the output and on the falling leg they give it back,
-    so where the legs overlap the current at a held VOUT is their mean, and C their difference over the slopes."""
-    up, down = rows[rows[:, 1] > 0], rows[rows[:, 1] < 0]
-    if len(up) < 4 or len(down) < 4:
-        raise MeasureError("the VOUT ramp needs a rising and a falling leg")
-    up, down = up[np.argsort(up[:, 0])], down[np.argsort(down[:, 0])]
-    low, high = max(up[0, 0], down[0, 0]), min(up[-1, 0], down[-1, 0])
-    if high - low < 0.2:
-        raise MeasureError(f"the legs of the VOUT ramp overlap over {max(high - low, 0) * 1e3:.0f} mV only")
-    volts = np.linspace(low, high, 8)
-    rise = np.interp(volts, up[:, 0], up[:, 2])
-    fall = np.interp(volts, down[:, 0], down[:, 2])
-    slopes = np.interp(volts, up[:, 0], up[:, 1]) - np.interp(volts, down[:, 0], down[:, 1])
-    capacitance = float(np.mean((fall - rise) / slopes))
-    held = up.copy()
-    held[:, 2] += capacitance * up[:, 1]
-    return held[:, [0, 2, 3]], capacitance
+    Each part of the ramp is fitted with a line near the bend; a capacitance C takes C times the slope from
+    the held source, so the lines part at the bend by C times the change of slope."""
+    slopes = np.unique(np.round(rows[:, 1], -3))
+    fast, slow = rows[rows[:, 1] > rows[:, 1].mean()], rows[rows[:, 1] <= rows[:, 1].mean()]
+    if len(fast) < 3 or len(slow) < 3 or slopes.size < 2:
+        raise MeasureError("the VOUT ramp needs two parts of different slope")
+    bend = (fast[:, 0].max() + slow[:, 0].min()) / 2
+    near = lambda part: part[np.abs(part[:, 0] - bend) <= span]
+    lines = [np.polyfit(near(part)[:, 0], near(part)[:, 2], 1) for part in (fast, slow)]
+    step = np.polyval(lines[1], bend) - np.polyval(lines[0], bend)
+    capacitance = float(step / (fast[:, 1].mean() - slow[:, 1].mean()))
+    held = rows[:, [0, 2, 3]].copy()
+    held[:, 1] += capacitance * rows[:, 1]
+    return held, capacitance
 
 
 def idle_supply(waves, start):
@@ -130,7 +125,7 @@ def table(rows, step=TABLE_STEP):
     return np.column_stack([volts, np.interp(volts, rows[:, 0], rows[:, 1]), np.interp(volts, rows[:, 0], rows[:, 2])])
 
 
-def packet_time_constant(waves, vdd, clock, phase_delay, band=(2.2, 2.6)):
+def packet_time_constant(waves, vdd, clock, phase_delay, band=(2.2, 2.5)):
     """Time constant of a packet's arrival at VOUT after its phase edge, from the packet's mean arrival time.
 
     The current through the held VOUT carries a steady part (the ramp's charging of the output node), taken
@@ -155,7 +150,8 @@ def packet_time_constant(waves, vdd, clock, phase_delay, band=(2.2, 2.6)):
 
 
 def divider(waves, deck, tap_current=10e-9, settled=100e-9):
-    """Ratio, resistance, time constants and series capacitance of the running divider, and the park switch's resistance.
+    """Ratio, resistance, time constants and series capacitance of the running divider, the park switch's
+    resistance, and the bench's load capacitor at this corner.
 
     deck holds the held VOUT (vheld), the tap current's step (tstep) and the VOUT step (tcharge)."""
     t, tap, vout = waves.time, waves["v(tap)"], waves["v(vout)"]
@@ -186,6 +182,7 @@ def divider(waves, deck, tap_current=10e-9, settled=100e-9):
     charge = -figures.average(t, waves["i(vout)"], charge_time, charge_time + settled) * settled
     charge -= settled * (vheld + jump) / resistance
     park = 0.05 / -figures.average(t, waves["i(vparked)"], step_time - 100e-9, step_time - 10e-9)
+    load = -figures.average(t, waves["i(vload)"], charge_time, charge_time + settled) * settled / jump
     return {
         "divider_ratio": float(ratio),
         "divider_coupling": float(follow / jump),
@@ -195,6 +192,7 @@ def divider(waves, deck, tap_current=10e-9, settled=100e-9):
         "divider_capacitance": float(charge / jump),
         "divider_tap_resistance": float(rise / tap_current),
         "park_resistance": float(park),
+        "load_capacitance": float(load),
     }
 
 

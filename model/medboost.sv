@@ -26,7 +26,6 @@ module medboost #(
   real     tap = 0.0;
   real     sensed = 0.0;
   real     packet = 0.0;
-  real     pumped_from = 0.0;
   real     supply_charge = 0.0;
   realtime last = 0.0;
 
@@ -59,7 +58,7 @@ module medboost #(
   endfunction
 
   function automatic real capacitance();
-    return load_capacitance + (parked ? 0.0 : divider_capacitance);
+    return load_capacitance + output_capacitance + (parked ? 0.0 : divider_capacitance);
   endfunction
 
   // continuous part: packet arrival, load, divider, park switch
@@ -101,13 +100,11 @@ module medboost #(
     if (!pd) strobe <= #(strobe_delay * 1e9) !strobe;
   end
 
-  // One packet per phase transition. The pump's inner nodes follow the output, so a rise since
-  // the last transition costs them charge and a droop gives some back.
+  // one packet per phase transition
   always @(transition) begin
     advance();
-    packet += $max(0.0, pump_current(vout, 1'b0) / (2.0 * clock_frequency) - internal_capacitance * (vout - pumped_from));
+    packet += $max(0.0, pump_current(vout, 1'b0)) / (2.0 * clock_frequency);
     supply_charge += pump_current(vout, 1'b1) / (2.0 * clock_frequency);
-    pumped_from = vout;
   end
 
   // decision at the strobe, latched until the next one
@@ -117,14 +114,12 @@ module medboost #(
     cmp <= #(comparator_delay * 1e9) decision;
   end
 
-  // Release connects the discharged divider to vout, so its capacitors set the tap at once and
-  // share a little of the output's charge.
+  // Release connects the discharged divider to vout, so its capacitors set the tap at once. Their
+  // charge comes through the park switch, which opens as the divider's top switch closes.
   always @(negedge parked) begin
     advance();
-    vout *= (capacitance() - divider_capacitance) / capacitance();
     sensed = vout;
     tap = divider_coupling * vout;
-    pumped_from = vout;
   end
 
 endmodule

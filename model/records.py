@@ -165,15 +165,18 @@ RECORDS = {"regulation": regulation, "pdpulse": pdpulse, "steps": steps}
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.records")
-    parser.add_argument("records", nargs="*", choices=sorted(RECORDS), default=sorted(RECORDS))
+    parser.add_argument("records", nargs="*", help=f"some of {', '.join(sorted(RECORDS))} (default: all)")
     parser.add_argument("--params", type=Path, default=ROOT / "model/params", help="folder of medboost_params.svh")
     parser.add_argument("--work", type=Path, default=ROOT / "build/records", help="folder of the runs")
     parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder of the tables and plots")
     arguments = parser.parse_args(argv)
+    unknown = set(arguments.records) - set(RECORDS)
+    if unknown:
+        parser.error(f"no record {', '.join(sorted(unknown))}")
     try:
         runner = Runner(arguments.work)
         program = runner.compile(arguments.params)
-        for name in arguments.records:
+        for name in arguments.records or sorted(RECORDS):
             RECORDS[name](runner, program, arguments.out)
             print(f"records: {name} written to {arguments.out}")
     except MeasureError as error:

@@ -1,6 +1,8 @@
 `timescale 1ns / 1ps
 
-module schedule_tb;
+module schedule_tb #(
+  parameter real load_capacitance = 20e-12
+);
 
   real    vdd = 1.2;
   real    vref = 0.6;
@@ -18,7 +20,9 @@ module schedule_tb;
   string  schedule_path = "schedule.txt";
   string  out_path = "schedule_out.txt";
 
-  medboost dut (.vdd(vdd), .vout(vout), .clk(clk), .vref(vref), .pd(pd), .ready(ready), .iload(iload));
+  medboost #(.load_capacitance(load_capacitance)) dut (
+    .vdd(vdd), .vout(vout), .clk(clk), .vref(vref), .pd(pd), .ready(ready), .iload(iload)
+  );
 
   initial begin
     #20.1;

@@ -93,11 +93,12 @@ class Runner:
             raise MeasureError(f"ngspice failed in the {name} run; see {log}")
         return read_wrdata(self.folder / f"{name}.txt")
 
-    def compile(self, params_folder, name="model"):
+    def compile(self, params_folder, name="model", load_capacitance=None):
         """The model and its schedule testbench in Icarus, with medboost_params.svh from params_folder."""
         program = self.folder / f"{name}.vvp"
         sources = [str(ROOT / source) for source in SOURCES]
-        self.run(f"{name}_compile", ["iverilog", "-g2012", "-I", str(Path(params_folder).resolve()), "-o", str(program),
+        load = [f"-Pschedule_tb.load_capacitance={load_capacitance:.6g}"] if load_capacitance else []
+        self.run(f"{name}_compile", ["iverilog", "-g2012", *load, "-I", str(Path(params_folder).resolve()), "-o", str(program),
                                      *sources], quiet=True)
         return program
 

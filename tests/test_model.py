@@ -32,32 +32,36 @@ def levels(t, toggles, start=0.0, high=VDD, edge=0.1e-9):
 
 # pump characteristic
 
-def ramp_rows(capacitance=4e-12, slope=3e6):
-    held = lambda volts: 60e-6 - 5e-6 * (volts - 1.5)
-    up = np.linspace(1.3, 2.7, 15)
-    down = np.linspace(2.6, 2.1, 6)
-    rows = [(v, slope, held(v) - capacitance * slope, 250e-6) for v in up]
-    rows += [(v, -slope, held(v) + capacitance * slope, 250e-6) for v in down]
-    return np.array(rows), held
+def ramp_waves(capacitance=4e-12, stop=1.09e-6):
+    """A held VOUT bent from 2 V/us to 1 V/us at 1.8 V, and a pump of known current and output capacitance."""
+    t = np.arange(0, stop, 0.05e-9)
+    edges = 10e-9 + HALF * np.arange(int((stop - 10e-9) / HALF) + 1)
+    vout = np.interp(t, [0, 40e-9, 340e-9, stop], [1.2, 1.2, 1.8, 2.55])
+    held = 60e-6 - 5e-6 * (vout - 1.5)
+    output = held - capacitance * np.gradient(vout, t)
+    return waves(t, v_clk=levels(t, edges), v_vout=vout, i_vhold=output, i_vvin=-4 * held, i_vdrv=np.full_like(t, -20e-6))
 
 
-def test_steady_separates_held_current_from_inner_charge():
-    rows, held = ramp_rows()
-    points, capacitance = characterise.steady(rows)
-    assert capacitance == pytest.approx(4e-12, rel=1e-6)
-    assert points[:, 1] == pytest.approx(held(points[:, 0]), rel=1e-6)
+RAMP = {"tramp": 40e-9, "tbend": 340e-9, "tend": 1.09e-6}
 
 
-def test_steady_takes_the_legs_in_either_order():
-    rows, held = ramp_rows(capacitance=2e-12)
-    _, capacitance = characterise.steady(rows[::-1])
-    assert capacitance == pytest.approx(2e-12, rel=1e-6)
+def test_pump_current_at_a_held_output_from_a_bent_ramp():
+    rows = characterise.pump(ramp_waves(), VDD, RAMP)
+    assert sorted(set(np.round(rows[:, 1] / 1e6, 3))) == pytest.approx([1.0, 2.0])
+    held, capacitance = characterise.output_capacitance(rows)
+    assert capacitance == pytest.approx(4e-12, rel=0.02)
+    assert held[:, 1] == pytest.approx(60e-6 - 5e-6 * (held[:, 0] - 1.5), rel=2e-3)
+    assert held[:, 2] == pytest.approx(4 * held[:, 1] + 20e-6, rel=2e-3)
 
 
-def test_steady_needs_a_falling_leg():
-    rows, _ = ramp_rows()
-    with pytest.raises(MeasureError, match="rising and a falling leg"):
-        characterise.steady(rows[rows[:, 1] > 0])
+def test_output_capacitance_of_a_pump_without_one():
+    _, capacitance = characterise.output_capacitance(characterise.pump(ramp_waves(capacitance=0.0), VDD, RAMP))
+    assert abs(capacitance) < 0.05e-12
+
+
+def test_pump_rows_of_a_short_ramp_fail():
+    with pytest.raises(MeasureError, match="fewer than three half periods"):
+        characterise.pump(ramp_waves(), VDD, {"tramp": 40e-9, "tbend": 340e-9, "tend": 400e-9})
 
 
 def test_table_interpolates_on_its_grid():
@@ -75,7 +79,7 @@ def test_table_of_a_short_ramp_fails():
 
 # clock driver and comparator timing
 
-DECK = {"tramp": 40e-9, "tpeak": 500e-9, "tend": 684e-9, "ttap": 200e-9, "tflip": 686e-9}
+DECK = {"tramp": 40e-9, "tend": 684e-9, "ttap": 200e-9, "tflip": 686e-9}
 
 
 def driver_waves(phase=3e-9, strobe=10e-9, decide=2e-9, offset=1e-3, stop=784e-9):
@@ -133,7 +137,8 @@ def test_packet_time_constant_of_exponential_packets():
 
 # divider and park switch
 
-def divider_waves(ratio=0.25, resistance=9.6e6, parallel=1.8e6, slow=5e-6, lag=2.5e-9, series=0.8e-12, park=600.0):
+def divider_waves(ratio=0.25, resistance=9.6e6, parallel=1.8e6, slow=5e-6, lag=2.5e-9, series=0.8e-12, park=600.0,
+                  load=18e-12):
     deck = {"vheld": 2.4, "tstep": 0.5e-6, "tcharge": 40e-6}
     t = np.unique(np.concatenate([np.linspace(0, 40.2e-6, 40201), np.linspace(40e-6, 40.2e-6, 20001)]))
     vout = np.interp(t, [0, deck["tcharge"], deck["tcharge"] + 1e-9], [2.4, 2.4, 2.5])
@@ -141,7 +146,7 @@ def divider_waves(ratio=0.25, resistance=9.6e6, parallel=1.8e6, slow=5e-6, lag=2
     follow = 0.1 * ratio * (1 - np.exp(-np.maximum(t - deck["tcharge"] - 0.5e-9, 0) / lag))
     current = -(vout / resistance + series * np.gradient(vout, t))
     return waves(t, v_vout=vout, v_tap=ratio * 2.4 + rise + follow, i_vout=current,
-                 i_vparked=np.full_like(t, -0.05 / park)), deck
+                 i_vparked=np.full_like(t, -0.05 / park), i_vload=-load * np.gradient(vout, t)), deck
 
 
 def test_divider_of_a_known_network():
@@ -155,6 +160,7 @@ def test_divider_of_a_known_network():
     assert found["divider_capacitance"] == pytest.approx(0.8e-12, rel=0.02)
     assert found["divider_tap_resistance"] == pytest.approx(1.8e6, rel=0.02)
     assert found["park_resistance"] == pytest.approx(600.0, rel=1e-6)
+    assert found["load_capacitance"] == pytest.approx(18e-12, rel=0.01)
 
 
 def test_divider_that_has_not_settled_fails():

@@ -1,0 +1,216 @@
+Real-number model
+=================
+
+model/medboost.sv is a real-number SystemVerilog model of the macro for chip-level simulations. The
+controller in it is the design's own (rtl/medboost_ctrl.sv, unchanged), while the pump, clock driver,
+comparator, divider and park switch are replaced by their equations. Every number in those equations
+comes from block simulations at one corner, which the model bench makes and writes as an include
+file. model/params/medboost_params.svh holds the tt set.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - type
+     - direction
+     - function
+   * - vdd
+     - real
+     - input
+     - core supply (V)
+   * - vout
+     - real
+     - output
+     - regulated output (V)
+   * - clk
+     - logic
+     - input
+     - 20 MHz clock
+   * - vref
+     - real
+     - input
+     - reference (V)
+   * - pd
+     - logic
+     - input
+     - power-down, asserted high
+   * - ready
+     - logic
+     - output
+     - the controller's READY
+   * - iload
+     - real
+     - input
+     - load current drawn from vout (A)
+
+The module parameters are load_capacitance (20 pF) and time_step (1 ns), the interval at which vout
+is brought up to date between events. The internal real supply_charge holds the charge drawn from
+VDD since time zero.
+
+Operation
+---------
+
+ck is CLK gated by PD and clocks the controller. At each ck edge the clock driver acts on en as it
+stood before the edge. If en is high, the pump's phase changes phase_delay later and the transition
+adds a packet of charge I(VOUT)/(2f) to the output, where I is the pump's output current flat out at a
+held VOUT (a table every 100 mV) and f the 20 MHz clock of its characterisation. The packet reaches
+the output with the time constant packet_time_constant. The output is the load capacitance, the
+pump's own output_capacitance and, while the divider is connected, divider_capacitance. The load
+current and the divider's current VOUT/divider_resistance discharge it.
+
+The tap senses VOUT through the lag divider_lag, follows its changes by divider_coupling and settles
+to divider_ratio times VOUT with divider_time_constant. The comparator decides strobe_delay after each
+ck edge whether the tap is above VREF plus comparator_offset, and its output follows comparator_delay
+later and holds until the next strobe.
+
+While the controller's hold is high (from PD until six ck edges after PD falls), VOUT is pulled to
+VDD through park_resistance and the divider is cut off with its tap at zero. When hold falls, the tap
+starts at divider_coupling times VOUT. VDD supplies running_supply_current while PD is low, the
+pump's supply charge at each transition (the table's third column), and the park switch's current.
+
+sg13g2_lgcp_1.sv stands in for the kit's clock gate, whose Verilog view Icarus reads only in part.
+
+Use
+---
+
+The model compiles with Icarus (``iverilog -g2012``) from model/medboost.sv, model/sg13g2_lgcp_1.sv
+and rtl/medboost_ctrl.sv, with ``-I model/params`` or the folder of another corner's
+medboost_params.svh. PD must rise after time zero, because the controller's reset acts on PD's edge.
+Before the first edge hold is unknown and the model keeps the output parked.
+model/schedule_tb.sv runs the model on a list of load and PD events and is used by the bench and the
+records.
+
+Characterisation
+----------------
+
+The bench ``model`` (``python3 -m model``) runs three ngspice decks at its corner through signoff's
+header and cells, writes medboost_params.svh, runs the model in Icarus and prints its figures beside
+those of a transistor run of the same wake-up. ``make model`` runs it at tt and copies the include
+file into model/params.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - circuit
+     - parameters
+   * - bench/model_pump.spice
+     - extracted pump core with its clock driver, comparator and clock gate, en high, VOUT held on a
+       ramp from VDD to 1.8 V at about 2 V/us and then to 2.55 V at about 1 V/us; en low at the end
+     - output current table (the ramp's current plus the output capacitance times its slope),
+       output_capacitance from the step of the current at the ramp's bend, supply current, phase and
+       strobe delays, packet time constant; comparator threshold on a slow tap ramp across VREF and
+       its delay on taps 10 mV either side; running_supply_current with the phases at rest
+   * - bench/model_divider.spice
+     - divider, park switch and comparator at VOUT held at 2.4 V, 10 nA into the tap, then a 100 mV
+       VOUT step; a parked copy held 50 mV above VDD; the whole-macro benches' load capacitor
+     - divider_ratio, divider_resistance, divider_time_constant, divider_coupling, divider_lag,
+       divider_capacitance, park_resistance, and the load capacitance at the corner
+   * - bench/model_wakeup.spice
+     - the circuit of bench/wakeup.spice, released at 0.2 us, 10 uA, to 2.7 us
+     - none: the transistors' wake-up beside the model's
+
+The ramp's slopes are those of the output in a wake-up. The model's run uses the load capacitance of
+its corner, since the kit's MIM is 10% low at slow_cold and 10% high at fast_hot.
+
+The transistor wake-up sometimes stops with 'timestep too small' (doc/failures.rst, "Solver stops at
+the strobe"). The bench then runs it once more with the release 50 ns later and says so in a note.
+
+Agreement with the transistors
+------------------------------
+
+Each column is one run of ``signoff sim signoff/medboost.toml model --corner CORNER``: the model with
+that run's parameters against the transistors (extracted pump core, the other blocks from their
+schematics) on the same wake-up, 10 uA load. The average, ripple and supply current are taken over
+the last microsecond of the run, 1.5 to 2.5 us after release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt model
+     - tt transistors
+     - slow_cold model
+     - slow_cold transistors
+     - fast_hot model
+     - fast_hot transistors
+   * - wake-up (us)
+     - 0.776
+     - 0.751
+     - 1.402
+     - 1.351
+     - 0.574
+     - 0.549
+   * - READY after release (us)
+     - 0.921
+     - 0.921
+     - 1.721
+     - 1.671
+     - 0.671
+     - 0.671
+   * - VOUT at READY (V)
+     - 2.415
+     - 2.445
+     - 2.406
+     - 2.418
+     - 2.427
+     - 2.419
+   * - average (V)
+     - 2.407
+     - 2.426
+     - 2.390
+     - 2.405
+     - 2.417
+     - 2.421
+   * - ripple (mV)
+     - 57
+     - 127
+     - 185
+     - 161
+     - 83
+     - 108
+   * - VDD current (uA)
+     - 54.0
+     - 56.1
+     - 72.7
+     - 69.6
+     - 62.7
+     - 55.8
+
+The wake-up time agrees within 3.3% at tt (row model_wakeup, limit 15%), 3.7% at slow_cold and
+4.6% at fast_hot. The benches took 410, 573 and 413 CPU seconds. At slow_cold the transistor
+wake-up stopped at 0.956 us and was run again, which accounts for 96 of those seconds. Both runs at
+slow_cold settle late enough that their last microsecond still holds the end of the wake-up, which
+is why the ripple there is larger.
+
+The transistors' ripple is larger because a droop there often draws two packets. In the tt run the
+comparator decided low with the tap 7 mV above VREF while the first packet was still arriving, a case
+that the comparator's characterisation on a steady tap does not contain, so the model draws one
+packet per droop.
+
+Records
+-------
+
+These runs are too long for CI. ``make records`` runs them on the model with the tt parameters in
+model/params and the 20 pF load, and writes the files below. Every figure in them comes from the
+model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - run
+   * - doc/model_regulation.csv, doc/model_regulation.png
+     - loads of 0 to 20 uA, 100 us each at 1 ns resolution after 5 us of settling: 1 us averages,
+       ripple, packets per microsecond, longest burst of packets, VDD current and efficiency
+   * - doc/model_pdpulse.csv
+     - PD pulses of 2 ns to 10 us from regulation at 10 uA: lowest VOUT, peak after the pulse, time
+       back within 2.15 to 2.65 V, READY again, and the average 1.5 to 2.5 us after the pulse
+   * - doc/model_steps.csv, doc/model_steps.png
+     - 1 ms with a load step every 100 us: extremes, 1 us averages and VDD current of each step
+
+In the model a PD pulse of any length parks the output and discharges the divider until the release
+six edges later, so every pulse is followed by a full wake-up.
