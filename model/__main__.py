@@ -12,7 +12,7 @@ from measure.waveform import MeasureError
 from . import characterise
 from .simulate import Runner, SolverStop, deck_params, wakeup_schedule
 
-# deck and the vectors it writes
+# deck and the vectors it writes; the wake-up keeps the tap, decision and strobe to set a decision beside the model's
 PUMP = ("bench/model_pump.spice", "v(clk) v(p1) v(p2) v(strobe) v(cmp) v(inp) v(inn) v(vout) i(vhold) i(vvin) i(vdrv) i(vcmp)")
 DIVIDER = ("bench/model_divider.spice", "v(vout) v(tap) i(vout) i(vparked) i(vload)")
 WAKEUP = ("bench/model_wakeup.spice", "v(vout) v(ready) v(pd) i(vdd) v(xdut.tap) v(xdut.cmp) v(xdut.strobe) v(xdut.p1) v(clk)")
