@@ -68,16 +68,16 @@ def wakeup_figures(waves, vdd, release, supply):
     t, vout = waves.time, waves["v(vout)"]
     settled = figures.settle_time(t, vout, *BAND, release)
     if settled is None:
-        settled = t[-1] - release
         print(f"note: {waves.path.name}: vout is outside {BAND[0]} to {BAND[1]} V at the end; its wake-up time is the run's length")
     start = t[-1] - WINDOW
-    if start < release + settled:
+    if settled is None or start < release + settled:
         print(f"note: {waves.path.name}: vout settles inside the last microsecond, so its average and ripple include the wake-up")
     ready = figures.rising_crossing(t, waves["v(ready)"], vdd / 2, after=release)
     if ready is None:
         raise MeasureError(f"{waves.path}: ready never rises after release")
     return {
-        "t_wake_us": settled * 1e6,
+        "t_wake_us": (t[-1] - release if settled is None else settled) * 1e6,
+        "settled": settled is not None,
         "t_ready_us": (ready - release) * 1e6,
         "vready_v": float(np.interp(ready, t, vout)),
         "vavg_v": figures.average(t, vout, start, t[-1]),
@@ -128,10 +128,14 @@ def main(argv=None):
         return 1
 
     for name in modelled:
-        print(f"{name} = {modelled[name]:.4f}")
-        print(f"{name.rsplit('_', 1)[0]}_transistors_{name.rsplit('_', 1)[1]} = {measured[name]:.4f}")
-    error = abs(modelled["t_wake_us"] - measured["t_wake_us"]) / measured["t_wake_us"]
-    print(f"wakeup_error_pct = {error * 100:.2f}")
+        if name != "settled":
+            print(f"{name} = {modelled[name]:.4f}")
+            print(f"{name.rsplit('_', 1)[0]}_transistors_{name.rsplit('_', 1)[1]} = {measured[name]:.4f}")
+    if modelled["settled"] and measured["settled"]:
+        error = abs(modelled["t_wake_us"] - measured["t_wake_us"]) / measured["t_wake_us"]
+        print(f"wakeup_error_pct = {error * 100:.2f}")
+    else:
+        print("note: a wake-up that does not settle within the run has no time to compare, so wakeup_error_pct is left out")
     print(f"cpu_s = {runner.cpu:.1f}")
     return 0
 

@@ -209,11 +209,20 @@ def test_wakeup_figures_of_a_known_waveform():
     ready = levels(t, [0.9e-6])
     supply = lambda start, stop: 50e-6
     found = wakeup_figures(waves(t, v_vout=vout, v_ready=ready), VDD, 0.2e-6, supply)
+    assert found["settled"]
     assert found["t_wake_us"] == pytest.approx(0.8 * 0.95 / 1.2, abs=1e-3)
     assert found["t_ready_us"] == pytest.approx(0.7, abs=1e-3)
     assert found["vavg_v"] == pytest.approx(2.4, abs=1e-3)
     assert found["ripple_mv"] == pytest.approx(30, abs=0.5)
     assert found["ivdd_ua"] == pytest.approx(50)
+
+
+def test_wakeup_that_does_not_settle_is_marked():
+    t = np.arange(0, 2.7e-6, 1e-9)
+    vout = np.interp(t, [0, 0.2e-6, 1.0e-6, 1.2e-6], [1.2, 1.2, 2.4, 2.8])
+    found = wakeup_figures(waves(t, v_vout=vout, v_ready=levels(t, [0.9e-6])), VDD, 0.2e-6, lambda start, stop: 0.0)
+    assert not found["settled"]
+    assert found["t_wake_us"] == pytest.approx(2.5, abs=2e-3)
 
 
 def test_wakeup_figures_without_ready_fail():
