@@ -57,8 +57,8 @@ ck is CLK gated by PD and clocks the controller. At each ck edge the clock drive
 stood before the edge. If en is high, the pump's phase changes phase_delay later and the transition
 adds a packet of charge I(VOUT)/(2f) to the output, where I is the pump's output current flat out at a
 held VOUT (a table every 100 mV) and f the 20 MHz clock of its characterisation. The packet reaches
-the output with the time constant packet_time_constant. The output is the load capacitance, the
-pump's own output_capacitance and, while the divider is connected, divider_capacitance. The load
+the output with the time constant packet_time_constant. The output node holds the load capacitance,
+the pump's own output_capacitance and, while the divider is connected, divider_capacitance. The load
 current and the divider's current VOUT/divider_resistance discharge it.
 
 The tap senses VOUT through the lag divider_lag, follows its changes by divider_coupling and settles
@@ -72,6 +72,102 @@ starts at divider_coupling times VOUT. VDD supplies running_supply_current while
 pump's supply charge at each transition (the table's third column), and the park switch's current.
 
 sg13g2_lgcp_1.sv stands in for the kit's clock gate, whose Verilog view Icarus reads only in part.
+
+Parameters
+----------
+
+The bench's runs gave these values (the same runs as the agreement table below). The pump's current
+at 2.4 V lies within 4% of the pump bench's figures in the CI run that the README reports (57.7, 31.2
+and 89.5 uA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - unit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - pump output current at 2.4 V
+     - uA
+     - 56.3
+     - 30.0
+     - 88.0
+   * - output_capacitance
+     - pF
+     - 3.97
+     - 3.82
+     - 4.20
+   * - packet_time_constant
+     - ns
+     - 3.16
+     - 4.22
+     - 2.57
+   * - phase_delay
+     - ns
+     - 3.66
+     - 5.34
+     - 3.06
+   * - strobe_delay
+     - ns
+     - 10.07
+     - 12.32
+     - 11.95
+   * - comparator_delay
+     - ns
+     - 2.08
+     - 3.07
+     - 1.91
+   * - comparator_offset
+     - mV
+     - 0.20
+     - 0.24
+     - 0.25
+   * - divider_ratio
+     - 
+     - 0.25050
+     - 0.25052
+     - 0.25038
+   * - divider_coupling
+     - 
+     - 0.25055
+     - 0.24943
+     - 0.25146
+   * - divider_resistance
+     - MOhm
+     - 9.48
+     - 12.60
+     - 6.21
+   * - divider_time_constant
+     - us
+     - 7.05
+     - 8.40
+     - 5.09
+   * - divider_lag
+     - ns
+     - 2.39
+     - 2.53
+     - 2.49
+   * - divider_capacitance
+     - pF
+     - 0.773
+     - 0.708
+     - 0.836
+   * - park_resistance
+     - Ohm
+     - 671
+     - 1015
+     - 529
+   * - running_supply_current
+     - uA
+     - 9.35
+     - 6.90
+     - 12.92
+   * - load capacitor of the benches
+     - pF
+     - 19.48
+     - 17.56
+     - 21.42
 
 Use
 ---
@@ -190,6 +286,17 @@ The transistors' ripple is larger because a droop there often draws two packets.
 comparator decided low with the tap 7 mV above VREF while the first packet was still arriving, a case
 that the comparator's characterisation on a steady tap does not contain, so the model draws one
 packet per droop.
+
+Rows
+----
+
+Two rows read the bench: model_wakeup (the locked limit, 15% at tt) and model_regulation, the
+project's own, which holds the model's average to the regulation window of 2.25 to 2.55 V at every
+corner. The planted fault tests/faults/divider_cap_digits.patch swaps two digits of the lower divider
+capacitor's side. The divider current and DC ratio do not move, but the characterised coupling falls
+to 0.213, so the output overshoots after release. Run by hand on a patched copy at tt, the model's
+average was 2.750 V (transistors 2.760 V), and the row failed. Neither wake-up settled within the run,
+so the bench left out the wake-up agreement.
 
 Records
 -------
