@@ -66,19 +66,19 @@ their schematics.
      - netlist
    * - comparator_resolve
      - at most 25 ns
-     - 4.20534
-     - 3.02809
-     - 1.9751
+     - 4.20507
+     - 3.02754
+     - 1.97463
      - 4.00956
-     - 2.56734
+     - 2.56694
      - schematic
    * - comparator_resolve_50u (vdiff=5e-05)
      - at most 25 ns
-     - 5.72764
-     - 4.06951
-     - 2.47788
+     - 5.7214
+     - 4.06962
+     - 2.47314
      - 5.3855
-     - 3.3794
+     - 3.37904
      - schematic
    * - divider_current
      - at most 0.5 uA
@@ -98,67 +98,67 @@ their schematics.
      - schematic
    * - powerdown_current
      - at most 1 uA
-     - 0.10197
-     - 0.35879
-     - 0.10376
-     - 0.09696
-     - 0.40618
+     - 0.10158
+     - 0.35539
+     - 0.10356
+     - 0.09697
+     - 0.40174
      - schematic
    * - pump_current (vhold=1.5)
      - at least 20.4 uA
-     - 39.9829
-     - 57.0919
-     - 80.1417
-     - 40.4931
-     - 75.6997
+     - 39.9723
+     - 56.8883
+     - 80.0833
+     - 40.5465
+     - 75.392
      - schematic
    * - pump_current (vhold=2.15)
      - at least 20.4 uA
-     - 38.3042
-     - 55.2412
-     - 78.7358
-     - 39.0103
-     - 74.1414
+     - 38.2333
+     - 54.9916
+     - 78.6017
+     - 39.1165
+     - 73.7614
      - schematic
    * - pump_current (vhold=2.4)
      - at least 20.4 uA
-     - 37.564
-     - 54.3153
-     - 78.1563
-     - 38.394
-     - 73.4498
+     - 37.4763
+     - 54.0318
+     - 78.015
+     - 38.5012
+     - 73.064
      - schematic
    * - well_forward_bias (vhold=1.5)
      - at most 400 mV
-     - 176.718
-     - 263.735
-     - 343.066
-     - 176.607
-     - 351.096
+     - 154.583
+     - 236.286
+     - 332.419
+     - 204.957
+     - 318.351
      - schematic
    * - well_forward_bias (vhold=2.15)
      - at most 400 mV
-     - 167.604
-     - 244.681
-     - 330.251
-     - 162.536
-     - 333.945
+     - 147.659
+     - 220.949
+     - 318.622
+     - 190.248
+     - 304.054
      - schematic
    * - well_forward_bias (vhold=2.4)
      - at most 400 mV
-     - 161.601
-     - 236.926
-     - 321.389
-     - 158.916
-     - 324.421
+     - 143.17
+     - 214.721
+     - 312.204
+     - 185.622
+     - 296.751
      - schematic
 
 signoff's own lines for each row:
 
-- row powerdown_current, met on the schematic: 0.40618 uA (at most 1) at fast_passives_slow; 5 values from 0.09696 to 0.40618
-- row comparator_resolve, met on the schematic: 4.20534 ns (at most 25) at slow_hot; 5 values from 1.9751 to 4.2053
+- row powerdown_current, met on the schematic: 0.40174 uA (at most 1) at fast_passives_slow; 5 values from 0.09697 to 0.40174
+- row comparator_resolve, met on the schematic: 4.20507 ns (at most 25) at slow_hot; 5 values from 1.9746 to 4.2051
 - row divider_current, met on the schematic: 0.3372054 uA (at most 0.5) at slow_passives_fast; 5 values from 0.24646 to 0.33721
-- row pump_current, met on the schematic: 37.564 uA (at least 20.4) at slow_hot vhold=2.4; 15 values from 37.564 to 80.142
+- row pump_current, met on the schematic: 37.4763 uA (at least 20.4) at slow_hot vhold=2.4; 15 values from 37.476 to 80.083
 - row park_ramp, met on the schematic: 0.00224 mV (at most 20) at slow_passives_fast; 5 values from 0.000273 to 0.00224
-- row well_forward_bias, met on the schematic: 351.096 mV (at most 400) at fast_passives_slow vhold=1.5; 15 values from 158.92 to 351.1
-- row comparator_resolve_50u, met on the schematic: 5.72764 ns (at most 25) at slow_hot vdiff=5e-05; 5 values from 2.4779 to 5.7276
+- row well_forward_bias, met on the schematic: 332.419 mV (at most 400) at fast_cold vhold=1.5; 15 values from 143.17 to 332.42
+- row comparator_resolve_50u, met on the schematic: 5.7214 ns (at most 25) at slow_hot vdiff=5e-05; 5 values from 2.4731 to 5.7214
