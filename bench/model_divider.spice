@@ -1,5 +1,5 @@
 divider and park switch at a held VOUT, for the model
-.param vheld=2.4 tstep=0.5u tcharge=40u
+.param vheld=2.4 tstep=0.5u tcharge=80u
 
 vdd vdd 0 {vdd}
 vref vref 0 0.6

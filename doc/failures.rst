@@ -310,6 +310,28 @@ efficiency bench's measurement took its load from a fixed --iload 20e-6 while th
 deck's load. The measurement now takes the load that signoff sets (SIGNOFF_ILOAD) and falls back to
 the deck's 20 uA, and the sweep was run again.
 
+Model ripple half the transistors'
+---------------------------------
+
+At tt and 10 uA the model's ripple over the last microsecond of the model bench's wake-up was 57 mV
+against 127 mV on transistors. In the transistor run a droop often drew two packets: the comparator
+decided low with the tap 7 mV above VREF and rising by about 1.5 mV/ns while a packet was arriving,
+since its input filter (about 22 kOhm and 0.3 pF on each input) lags a moving tap by several mV. The
+model's comparator sees the tap itself, so it draws one packet for each droop. The wake-up time, which
+the model row compares, agrees within 3.3% at tt; the ripple is printed beside the transistors' and
+not compared.
+
+Model fault that stopped the characterisation
+---------------------------------------------
+
+In the CI run the planted divider capacitor fault (tests/faults/divider_cap_digits.patch) was not
+counted as caught: at slow_cold the model bench's divider run ended before the tap had settled after
+its current step, because the larger capacitor lengthened the divider's time constant from 8.4 to
+about 10 us, so the bench stopped with an error instead of giving a figure. The divider run now lasts
+80 us instead of 40 us. On the patched copy the model's regulated average then read 2.751 V at tt and
+2.614 V at slow_cold against 2.55 V (``signoff sim signoff/medboost.toml model``), and on the design
+2.393 to 2.417 V at the three corners.
+
 Settled state with nodes the extraction lacks
 ---------------------------------------------
 

@@ -9,8 +9,8 @@ The design rests on four points:
 1. A three-stage dual-path complementary pump in sg13_hv MOS. Each charge-transfer switch is gated by
    the flying node of the opposite path, so no stage loses a threshold. Each stage's NMOS pair sits in
    its own isolated p-well, which two small NMOS switch to the lower flying node, and each PMOS n-well
-   is tied to the stage output. The falling phase edges are ramped, so no switch junction is forward
-   biased by more than 400 mV.
+   is tied to the stage output. Both phase edges are slowed on purpose, the falling one most, so no
+   switch junction is forward biased by more than 400 mV.
 2. The pump's phase is a state that advances by one transition per CLK edge, so an isolated decision
    moves half a cycle's charge and both phase states are rest states.
 3. A clocked StrongARM comparator decides late in each half cycle, after the packet of that edge has
@@ -45,50 +45,32 @@ The design rests on four points:
 
 ## Results
 
-The figures come from one CI run (`.ci/run` on a clean clone of commit cb7c016, `signoff run` on both
-configurations; that run ended in SIGNOFF FAIL before the pending list was brought up to it)
-with the kit's models at its three corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, rhigh high,
-MIM low) and fast_hot (ff, 1.32 V, 85 C, rhigh low, MIM high). The pump core is drawn: every
-whole-macro row and the pump bench simulate Magic's extraction of it (with each device's fingers
-merged into one instance, scripts/merge_fingers.py), while the clock driver, comparator, divider,
-park switch and controller are simulated from their schematics. "stop" marks a run that ended with
-ngspice's 'timestep too small' and gave no figure (doc/failures.rst, "Solver stops at the strobe").
+doc/datasheet.rst is the reference manual, with every figure at the three corners and the curves. Its
+figures come from one CI run (`.ci/run` on a clean clone of commit 1826f31, `signoff run` on both
+configurations) with the kit's models at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, rhigh high,
+MIM low) and fast_hot (ff, 1.32 V, 85 C, rhigh low, MIM high). The pump core is drawn, and every
+whole-macro row and the pump bench simulate Magic's extraction of it; the other blocks are simulated
+from their schematics.
 
-| figure | limit | tt | slow_cold | fast_hot | bench of the CI run | netlist |
-|---|---|---|---|---|---|---|
-| VOUT 1 us after READY, 10 uA | 2.25 to 2.55 V | 2.424 V | 2.413 V | stop | wakeup | extracted core |
-| wake-up time, 10 uA | 4 us | 0.751 us | 1.351 us | stop | wakeup | extracted core |
-| ripple, 10 uA | 200 mV | 137 mV | 85 mV | stop | wakeup | extracted core |
-| lowest 1 us average, 0 to 20 uA | 2.25 V | 2.412 V | 2.388 V (no load: stop) | 2.414 V | regulation | extracted core |
-| highest 1 us average, 0 to 20 uA | 2.55 V | 2.545 V | 2.408 V (no load: stop) | 2.607 V (missed) | regulation | extracted core |
-| packets for one droop, no load | 1 | 3 (missed) | stop | 3 (missed) | regulation | extracted core |
-| mismatch, mean -3 to +3 sigma, 10 uA | 2.25 to 2.55 V | 2.303 to 2.549 V (27 of 30 samples; 3 stop) | | | regulation | extracted core |
-| switch well forward bias in regulation, 0 and 20 uA | 400 mV | 307 mV | 183 mV (no load: stop) | 386 mV | regulation | extracted core |
-| switch well forward bias flat out, VOUT 1.5 to 2.4 V | 400 mV | 250 mV | 168 mV | 351 mV | pump | extracted core |
-| standby current, 100 nA load | 10 uA | 7.66 uA | | | standby | extracted core |
-| power-down current, with Liberty leakage | 1 uA | 0.076 uA | 0.082 uA | 0.422 uA | powerdown | extracted core |
-| VOUT - VDD in power-down after the supply ramp | 20 mV | 0.0008 mV | 0.0022 mV | 0.0007 mV | powerdown | extracted core |
-| largest terminal voltage | 3.3 V | 2.60 V | 2.58 V | 2.76 V | stress | extracted core |
-| VOUT - VDD at the end of a 10 us power-down | 20 mV | 0.005 mV | 0.006 mV | 0.014 mV | stress | extracted core |
-| highest VOUT after a PD pulse of 2 ns to 500 ns | 2.65 V | 2.488 V | 2.445 V | 2.525 V | pdpulse | extracted core |
-| back within 2.15 to 2.65 V after a PD pulse | 4 us | 0.73 us | 1.23 us | 0.48 us | pdpulse | extracted core |
-| 1 us average 1.5 us after a PD pulse | 2.25 to 2.55 V | 2.412 to 2.413 V | 2.411 to 2.413 V | 2.420 to 2.430 V | pdpulse | extracted core |
-| efficiency at 20 uA (stretch) | 35% | stop | | | efficiency | extracted core |
-| comparator decision, 1 mV | 25 ns | 2.57 ns | 3.99 ns | 2.56 ns | comparator | schematic |
-| comparator decision, 50 uV | 25 ns | 3.60 ns | 5.30 ns | 3.40 ns | comparator | schematic |
-| comparator offset, sigma of 30 samples | 5 mV | 4.11 mV | | | offset | schematic |
-| divider current at 2.55 V | 0.5 uA | 0.269 uA | 0.202 uA | 0.411 uA | divider | schematic |
-| pump current flat out, VOUT at 2.4 V (stretch) | 20.4 uA | 57.7 uA | 31.2 uA | 89.5 uA | pump | extracted core |
-| pump core alone, flat out at 2.4 V | 20.5 uA | 57.7 uA | 31.1 uA | 89.5 uA | pump, in signoff/pump_core.toml | extracted core |
+| figure | limit | tt | slow_cold | fast_hot | bench |
+|---|---|---|---|---|---|
+| wake-up time, 10 uA | 4 us | 0.751 us | 1.352 us | 0.551 us | wakeup |
+| VOUT 1 us after READY, 10 uA | 2.25 to 2.55 V | 2.427 V | 2.415 V | 2.419 V | wakeup |
+| ripple, 10 uA | 200 mV | 130 mV | 87 mV | 119 mV | wakeup |
+| 1 us averages, 0 to 20 uA | 2.25 to 2.55 V | 2.415 to 2.419 V (no load: stop) | 2.392 to 2.457 V | 2.403 to 2.488 V | regulation |
+| mismatch, mean -3 to +3 sigma, 10 uA | 2.25 to 2.55 V | 2.304 to 2.539 V | | | regulation |
+| standby current, 100 nA load | 10 uA | 7.81 uA | | | standby |
+| power-down current | 1 uA | 0.076 uA | 0.082 uA | 0.418 uA | powerdown |
+| largest terminal voltage | 3.3 V | 2.61 V | 2.58 V | 2.63 V | stress |
+| efficiency at 20 uA (stretch) | 35% | 42.0% | | | efficiency |
+| model's wake-up against the transistors' | 15% | 3.2% | 3.6% | 4.2% | model |
 
-The standby current divides into clock driver 4.46 uA, comparator 2.54 uA, pump input 0.41 uA and
-controller 0.25 uA; the divider draws 0.26 uA from VOUT. The wake-up's worst well forward bias is
-460 mV at tt and 384 mV at slow_cold; no row reads it. The drawn pump core measures 19,910 um2, passes
-the kit's DRC and matches its schematic in LVS. The block benches (comparator, divider, pump,
-powerdown) hold every row at the crossings of the ranges as well (doc/crossings.rst, `make crossings`). The rows that miss or stop, and the parts not built
-yet (the real-number model, the controller's bench, reset test and flow), are listed with their
-reasons in `signoff/pending`, which CI prints. Design failures are in doc/failures.rst and the
-reviews in doc/design_review.rst.
+"stop" marks the one run of that CI that ended with ngspice's 'timestep too small' (doc/failures.rst,
+"Solver stops at the strobe"). The rows it leaves without a figure, and every other open item, are
+in `signoff/pending`, which CI prints. The controller passes its testbench and reset test and routes
+through the kit's OpenROAD flow with positive slack at both corners. The drawn pump core measures
+19,910 um2, passes the kit's DRC and matches its schematic in LVS. Design failures are in
+doc/failures.rst and the reviews in doc/design_review.rst.
 
 ![Drawn pump core](doc/pump_core_layout.png)
 
@@ -106,9 +88,17 @@ Two commands on a fresh machine with the tools below, from the top of the reposi
 
 Both install the Python packages of requirements.txt first. `make check` is the project's test
 command; CI runs both commands. Runs that are too long for CI are make targets with committed
-results: `make crossings` runs the block benches at the crossings of the ranges and writes
-doc/crossings.rst, and `make settled` renews the settled state that the short whole-macro benches
-start from (rerun it after any change to a block).
+results:
+
+| target | what it runs | result |
+|---|---|---|
+| `make sweeps` | whole-macro sweeps of load, supply, temperature and PD pulse length | doc/sweeps.rst |
+| `make crossings` | the block benches at the crossings of the ranges | doc/crossings.rst |
+| `make records` | the real-number model over 100 us of load, a PD pulse sweep and 1 ms of load steps | doc/model_*.csv, doc/model_*.png |
+| `make model` | the model bench at tt, whose parameters become model/params | model/params/medboost_params.svh |
+| `make datasheet_plots` | the datasheet's curves from the last `make check` and `make sweeps` | doc/datasheet_*.png |
+| `make settled` | the settled state that the short whole-macro benches start from (after any block change) | bench/settled.ic |
+| `make logic`, `make flow` | the controller's testbench and reset test, and its OpenROAD flow, outside signoff | build/ |
 
 ## Tools
 
@@ -117,8 +107,10 @@ in `signoff/medboost.limits.toml`. Only a run whose last line reads SIGNOFF PASS
 that ends in SIGNOFF OPEN has every failure on the list in `signoff/pending`, which CI prints.
 
 It also needs ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang, Magic, Netgen and
-KLayout for the drawn pump core, the IHP SG13G2 kit under `PDK_ROOT`, and Python 3 with numpy, pytest
-and matplotlib. The schematic pictures (`make schematic_plots`) also need xvfb-run.
+KLayout for the drawn pump core, Icarus Verilog for the model and the controller's testbench,
+OpenROAD-flow-scripts in `FLOW_HOME` for the controller's flow, the IHP SG13G2 kit under `PDK_ROOT`,
+and Python 3 with numpy, pytest and matplotlib. The schematic pictures (`make schematic_plots`) also
+need xvfb-run.
 
 ## Layout of the repository
 
@@ -127,10 +119,12 @@ and matplotlib. The schematic pictures (`make schematic_plots`) also need xvfb-r
 | xschem/ | leaf schematics: pump_core, clock_driver (with its sheets clock_register, clock_latch, clock_nonoverlap, clock_taper, clock_strobe), comparator, divider, park_switch |
 | spice/ | medboost.spice, the only level above the leaves |
 | rtl/ | the wake-up sequencer and pulse-skip controller in SystemVerilog |
+| model/ | the real-number SystemVerilog model, its characterisation bench and records, and the tt parameters |
+| flow/ | the controller's OpenROAD flow script, configuration and constraints |
 | layout/ | the Magic Tcl script that draws the pump core, and its picture's script |
 | bench/ | ngspice decks, one per figure group |
 | measure/ | the Python measurement package run after the whole-macro benches |
 | scripts/ | synthesis, netlist writer, settled state, CPU time log, crossings, plots |
-| tests/ | pytest suite; tests/cases/ holds its synthetic waveforms, tests/faults/ the planted faults |
+| tests/ | pytest suite; tests/cases/ holds its synthetic inputs, tests/faults/ the planted faults, tests/logic/ the controller's reset test and testbench |
 | signoff/ | medboost.toml (the whole macro), pump_core.toml (the drawn core), the locked limits and the pending list |
-| doc/ | design review, failure notes, corner crossings, plots |
+| doc/ | datasheet, model reference, design review, failure notes, corner crossings, sweeps, plots |
