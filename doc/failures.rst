@@ -268,6 +268,15 @@ now cap the step at 0.5 ns, and each deck that had stopped ran to its end: the f
 (7 us), the slow_cold no-load regulation run (9 us) and the tt efficiency run (3 us). A 1.5 us tt
 wake-up took 42,740 iterations against 41,409 at 1 ns.
 
+The CI run of commit 1826f31, with the 0.5 ns cap, finished every whole-macro run but one: the tt
+no-load regulation run stopped at 2.40 us, 9.6 ns after a CLK edge, which leaves four regulation rows
+without a figure at that corner (signoff/pending). The same deck with the step capped at 0.2 ns ran
+its whole 9 us (964 CPU seconds) and gave 2.399 to 2.469 V, one packet for each droop and 277 mV of
+well bias, all within their rows. That cap was not taken into CI in this round, because a whole CI
+run with it could not be made in time to show that it stops nowhere else; it is the next thing to
+try, at a cost of about 16% more CPU time in the quiet runs (a fast_hot no-load run took 31,300
+iterations per microsecond at 0.2 ns against 26,900 at 0.5 ns).
+
 Phase latch that flipped in one step
 ------------------------------------
 
