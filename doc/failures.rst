@@ -320,7 +320,7 @@ deck's load. The measurement now takes the load that signoff sets (SIGNOFF_ILOAD
 the deck's 20 uA, and the sweep was run again.
 
 Model ripple half the transistors'
----------------------------------
+----------------------------------
 
 At tt and 10 uA the model's ripple over the last microsecond of the model bench's wake-up was 57 mV
 against 127 mV on transistors. In the transistor run a droop often drew two packets: the comparator
