@@ -89,8 +89,8 @@ high, MIM low) and fast_hot (ff, 1.32 V, 85 C, rhigh low, MIM high), with the ki
 Electrical characteristics
 --------------------------
 
-The figures come from one CI run (``.ci/run`` on a clean clone of commit 1826f31, ``signoff run`` on
-both configurations, 54.5 minutes). The pump core in every whole-macro row and in the pump bench is
+The figures come from one CI run (``.ci/run`` on a clean clone of commit 3c670c2, ``signoff run`` on
+both configurations, 59.6 minutes). The pump core in every whole-macro row and in the pump bench is
 Magic's extraction of the drawn core; the clock driver, comparator, divider, park switch and
 controller are simulated from their schematics. "stop" marks a run that ended with ngspice's
 'timestep too small' and gave no figure.

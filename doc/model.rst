@@ -76,9 +76,9 @@ sg13g2_lgcp_1.sv stands in for the kit's clock gate, whose Verilog view Icarus r
 Parameters
 ----------
 
-The bench's runs gave these values (the same runs as the agreement table below). The pump's current
-at 2.4 V lies within 4% of the pump bench's figures in the CI run that the README reports (57.7, 31.2
-and 89.5 uA).
+The model bench of the CI run of commit 3c670c2 gave these values (the same runs as the agreement
+table below). The pump's current at 2.4 V lies within 3% of the pump bench's figures in that run
+(57.7, 31.2 and 89.1 uA).
 
 .. list-table::
    :header-rows: 1
@@ -90,39 +90,39 @@ and 89.5 uA).
      - fast_hot
    * - pump output current at 2.4 V
      - uA
-     - 56.3
-     - 30.0
-     - 88.0
+     - 56.4
+     - 30.2
+     - 88.2
    * - output_capacitance
      - pF
-     - 3.97
-     - 3.82
-     - 4.20
+     - 4.02
+     - 3.91
+     - 4.28
    * - packet_time_constant
      - ns
-     - 3.16
-     - 4.22
-     - 2.57
+     - 3.31
+     - 4.59
+     - 2.68
    * - phase_delay
      - ns
-     - 3.66
-     - 5.34
-     - 3.06
+     - 3.53
+     - 5.15
+     - 2.95
    * - strobe_delay
      - ns
      - 10.07
-     - 12.32
-     - 11.95
+     - 12.33
+     - 11.93
    * - comparator_delay
      - ns
      - 2.08
      - 3.07
-     - 1.91
+     - 1.92
    * - comparator_offset
      - mV
      - 0.20
      - 0.24
-     - 0.25
+     - 0.24
    * - divider_ratio
      - 
      - 0.25050
@@ -130,9 +130,9 @@ and 89.5 uA).
      - 0.25038
    * - divider_coupling
      - 
-     - 0.25055
-     - 0.24943
-     - 0.25146
+     - 0.25054
+     - 0.24940
+     - 0.25145
    * - divider_resistance
      - MOhm
      - 9.48
@@ -140,8 +140,8 @@ and 89.5 uA).
      - 6.21
    * - divider_time_constant
      - us
-     - 7.05
-     - 8.40
+     - 7.10
+     - 8.54
      - 5.09
    * - divider_lag
      - ns
@@ -156,13 +156,13 @@ and 89.5 uA).
    * - park_resistance
      - Ohm
      - 671
-     - 1015
+     - 1014
      - 529
    * - running_supply_current
      - uA
-     - 9.35
-     - 6.90
-     - 12.92
+     - 9.34
+     - 6.89
+     - 12.90
    * - load capacitor of the benches
      - pF
      - 19.48
@@ -218,10 +218,10 @@ the strobe"). The bench then runs it once more with the release 50 ns later and 
 Agreement with the transistors
 ------------------------------
 
-Each column is one run of ``signoff sim signoff/medboost.toml model --corner CORNER``: the model with
-that run's parameters against the transistors (extracted pump core, the other blocks from their
-schematics) on the same wake-up, 10 uA load. The average, ripple and supply current are taken over
-the last microsecond of the run, 1.5 to 2.5 us after release.
+Each column is one run of the model bench in the CI run of commit 3c670c2: the model with that run's
+parameters against the transistors (extracted pump core, the other blocks from their schematics) on
+the same wake-up, 10 uA load. The average, ripple and supply current are taken over the last
+microsecond of the run, 1.5 to 2.5 us after release.
 
 .. list-table::
    :header-rows: 1
@@ -234,55 +234,54 @@ the last microsecond of the run, 1.5 to 2.5 us after release.
      - fast_hot model
      - fast_hot transistors
    * - wake-up (us)
-     - 0.776
+     - 0.775
      - 0.751
-     - 1.402
+     - 1.400
      - 1.351
      - 0.574
-     - 0.549
+     - 0.551
    * - READY after release (us)
      - 0.921
      - 0.921
-     - 1.721
+     - 1.720
      - 1.671
      - 0.671
      - 0.671
    * - VOUT at READY (V)
-     - 2.415
+     - 2.416
      - 2.445
-     - 2.406
-     - 2.418
-     - 2.427
+     - 2.413
      - 2.419
-   * - average (V)
-     - 2.407
      - 2.426
-     - 2.390
-     - 2.405
+     - 2.439
+   * - average (V)
+     - 2.409
+     - 2.426
+     - 2.393
+     - 2.407
      - 2.417
-     - 2.421
+     - 2.420
    * - ripple (mV)
      - 57
-     - 127
-     - 185
-     - 161
+     - 128
+     - 193
+     - 162
      - 83
-     - 108
+     - 112
    * - VDD current (uA)
-     - 54.0
-     - 56.1
-     - 72.7
-     - 69.6
+     - 53.9
+     - 55.9
+     - 72.6
+     - 69.4
      - 62.7
-     - 55.8
+     - 60.8
 
-The wake-up time agrees within 3.3% at tt (row model_wakeup, limit 15%), 3.7% at slow_cold and
-4.6% at fast_hot. The benches took 410, 573 and 413 CPU seconds. At slow_cold the transistor
-wake-up stopped at 0.956 us and was run again, which accounts for 96 of those seconds. Both runs at
-slow_cold settle late enough that their last microsecond still holds the end of the wake-up, which
-is why the ripple there is larger.
+The wake-up time agrees within 3.24% at tt (row model_wakeup, limit 15%), 3.61% at
+slow_cold and 4.18% at fast_hot. The bench took 350, 436 and 381 ngspice CPU
+seconds. At slow_cold both runs settle late enough that their last microsecond still holds the end of
+the wake-up, which is why the ripple there is larger.
 
-The transistors' ripple is larger because a droop there often draws two packets. In the tt run the
+The transistors' ripple is larger because a droop there often draws two packets. In a tt run the
 comparator decided low with the tap 7 mV above VREF while the first packet was still arriving, a case
 that the comparator's characterisation on a steady tap does not contain, so the model draws one
 packet per droop.
@@ -294,9 +293,10 @@ Two rows read the bench: model_wakeup (the locked limit, 15% at tt) and model_re
 project's own, which holds the model's average to the regulation window of 2.25 to 2.55 V at every
 corner. The planted fault tests/faults/divider_cap_digits.patch swaps two digits of the lower divider
 capacitor's side. The divider current and DC ratio do not move, but the characterised coupling falls
-to 0.213, so the output overshoots after release. Run by hand on a patched copy at tt, the model's
-average was 2.750 V (transistors 2.760 V), and the row failed. Neither wake-up settled within the run,
-so the bench left out the wake-up agreement.
+to 0.213, so the output overshoots after release. In the CI run of commit 3c670c2 signoff applied it
+to a copy and the row failed (faults: 3 of 3 caught); run by hand on a patched copy, the model's
+average read 2.751 V at tt and 2.614 V at slow_cold. Neither wake-up settled within the run, so the
+bench left out the wake-up agreement.
 
 Records
 -------

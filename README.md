@@ -46,7 +46,7 @@ The design rests on four points:
 ## Results
 
 doc/datasheet.rst is the reference manual, with every figure at the three corners and the curves. Its
-figures come from one CI run (`.ci/run` on a clean clone of commit 1826f31, `signoff run` on both
+figures come from one CI run (`.ci/run` on a clean clone of commit 3c670c2, `signoff run` on both
 configurations) with the kit's models at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, rhigh high,
 MIM low) and fast_hot (ff, 1.32 V, 85 C, rhigh low, MIM high). The pump core is drawn, and every
 whole-macro row and the pump bench simulate Magic's extraction of it; the other blocks are simulated
