@@ -25,14 +25,6 @@ def deck_params(deck):
     return values
 
 
-class SolverStop(MeasureError):
-    """An ngspice run that ended with 'timestep too small'; time is where it stopped (s)."""
-
-    def __init__(self, message, time):
-        super().__init__(message)
-        self.time = time
-
-
 def set_params(lines, values):
     """The deck's lines with the named .param values replaced."""
     done = set()
@@ -87,8 +79,7 @@ class Runner:
             text = log.read_text(errors="replace") if log.is_file() else ""
             stall = STALL.search(text)
             if stall:
-                raise SolverStop(f"ngspice stopped with 'timestep too small' at {float(stall[1]) * 1e6:.3f} us in the {name} run; see {log}",
-                                 float(stall[1]))
+                raise MeasureError(f"ngspice stopped with 'timestep too small' at {float(stall[1]) * 1e6:.3f} us in the {name} run; see {log}")
         if ERRORS.search(text):
             raise MeasureError(f"ngspice failed in the {name} run; see {log}")
         return read_wrdata(self.folder / f"{name}.txt")
