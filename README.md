@@ -52,18 +52,18 @@ MIM low) and fast_hot (ff, 1.32 V, 85 C, rhigh low, MIM high). The pump core is 
 whole-macro row and the pump bench simulate Magic's extraction of it; the other blocks are simulated
 from their schematics.
 
-| figure | limit | tt | slow_cold | fast_hot | bench |
-|---|---|---|---|---|---|
-| wake-up time, 10 uA | 4 us | 0.751 us | 1.352 us | 0.551 us | wakeup |
-| VOUT 1 us after READY, 10 uA | 2.25 to 2.55 V | 2.427 V | 2.415 V | 2.419 V | wakeup |
-| ripple, 10 uA | 200 mV | 130 mV | 87 mV | 119 mV | wakeup |
-| 1 us averages, 0 to 20 uA | 2.25 to 2.55 V | 2.415 to 2.419 V (no load: stop) | 2.392 to 2.457 V | 2.403 to 2.488 V | regulation |
-| mismatch, mean -3 to +3 sigma, 10 uA | 2.25 to 2.55 V | 2.304 to 2.539 V | | | regulation |
-| standby current, 100 nA load | 10 uA | 7.81 uA | | | standby |
-| power-down current | 1 uA | 0.076 uA | 0.082 uA | 0.418 uA | powerdown |
-| largest terminal voltage | 3.3 V | 2.61 V | 2.58 V | 2.63 V | stress |
-| efficiency at 20 uA (stretch) | 35% | 42.0% | | | efficiency |
-| model's wake-up against the transistors' | 15% | 3.2% | 3.6% | 4.2% | model |
+| figure | limit | tt | slow_cold | fast_hot | bench of the CI run | netlist |
+|---|---|---|---|---|---|---|
+| wake-up time, 10 uA | 4 us | 0.751 us | 1.352 us | 0.551 us | wakeup | extracted core |
+| VOUT 1 us after READY, 10 uA | 2.25 to 2.55 V | 2.427 V | 2.415 V | 2.419 V | wakeup | extracted core |
+| ripple, 10 uA | 200 mV | 130 mV | 87 mV | 119 mV | wakeup | extracted core |
+| 1 us averages, 0 to 20 uA | 2.25 to 2.55 V | 2.415 to 2.419 V (no load: stop) | 2.392 to 2.457 V | 2.403 to 2.488 V | regulation | extracted core |
+| mismatch, mean -3 to +3 sigma, 10 uA | 2.25 to 2.55 V | 2.304 to 2.539 V | | | regulation | extracted core |
+| standby current, 100 nA load | 10 uA | 7.81 uA | | | standby | extracted core |
+| power-down current | 1 uA | 0.076 uA | 0.082 uA | 0.418 uA | powerdown | extracted core |
+| largest terminal voltage | 3.3 V | 2.61 V | 2.58 V | 2.63 V | stress | extracted core |
+| efficiency at 20 uA (stretch) | 35% | 42.0% | | | efficiency | extracted core |
+| model's wake-up against the transistors' | 15% | 3.2% | 3.6% | 4.2% | model | model against extracted core |
 
 "stop" marks the one run of that CI that ended with ngspice's 'timestep too small' (doc/failures.rst,
 "Solver stops at the strobe"). The rows it leaves without a figure, and every other open item, are
