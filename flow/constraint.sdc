@@ -33,7 +33,7 @@ set_output_delay -clock ck -clock_fall -min -0.2 -add_delay [get_ports en]
 set_output_delay -clock ck -max $half_period [get_ports {ready hold}]
 set_output_delay -clock ck -min 0.0 [get_ports {ready hold}]
 
-# pd is asynchronous and only release_sync samples its release. Its paths get a plain bound in place
+# pd is asynchronous and only the release count samples its release. Its paths get a plain bound in place
 # of recovery and removal checks.
 set_input_delay -clock ck 0.0 [get_ports pd]
 set_max_delay $half_period -ignore_clock_latency -from [get_ports pd]

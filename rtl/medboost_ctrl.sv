@@ -8,12 +8,13 @@ module medboost_ctrl (
 );
 
   // Release after six ck edges, not two: when pd falls while CLK is high the first edge comes at
-  // once, and the divider's top node needs about 150 ns at slow_cold to discharge.
-  localparam int RELEASE_EDGES = 6;
-
-  logic [RELEASE_EDGES-1:0] release_sync;
-  logic                     run;
-  logic                     gated_ck;
+  // once, and the divider's top node needs about 150 ns at slow_cold to discharge. The edges are
+  // counted in a three-bit Gray code rather than a six-flop shift register: four flip-flops of
+  // kit cells instead of seven take 70 of the macro's transistors out of every whole-macro run,
+  // and each count changes one bit, so the decoded run can't glitch between two counts.
+  (* fsm_encoding = "none" *) logic [2:0] edges;
+  logic                             run;
+  logic                             gated_ck;
 
   // gated off once ready: regulation needs no register, and pd clears ready
   sg13g2_lgcp_1 clock_gate (
@@ -22,12 +23,21 @@ module medboost_ctrl (
     .GATE (!ready)
   );
 
-  // pd release: a synchroniser and the discharge wait
+  // pd release: the first count is the synchroniser (only its bit changes at that edge), and the
+  // count then stops at the sixth edge
   always_ff @(posedge gated_ck or posedge pd)
-    if (pd) release_sync <= '0;
-    else    release_sync <= {release_sync[RELEASE_EDGES-2:0], 1'b1};
+    if (pd) edges <= 3'b000;
+    else
+      unique case (edges)
+        3'b000:  edges <= 3'b001;
+        3'b001:  edges <= 3'b011;
+        3'b011:  edges <= 3'b010;
+        3'b010:  edges <= 3'b110;
+        3'b110:  edges <= 3'b111;
+        default: edges <= 3'b101;  // 101 holds; 100 is never reached
+      endcase
 
-  assign run = release_sync[RELEASE_EDGES-1];
+  assign run = edges == 3'b101;
 
   // The divider stays discharged and the output parked until the release, so that a pd pulse
   // shorter than the divider's discharge still leaves both divider capacitors empty.
