@@ -182,10 +182,13 @@ records.
 Characterisation
 ----------------
 
-The bench ``model`` (``python3 -m model``) runs three ngspice decks at its corner through signoff's
-header and cells, writes medboost_params.svh, runs the model in Icarus and prints its figures beside
-those of a transistor run of the same wake-up. ``make model`` runs it at tt and copies the include
-file into model/params.
+The bench ``model`` (``python3 -m model``) runs two ngspice decks at its corner through signoff's
+header and cells, writes medboost_params.svh, runs the model in Icarus and prints the model's
+wake-up figures. At tt, where the model's row compares, it also runs a third deck, the transistor
+wake-up, and prints its figures beside the model's; at slow_cold and fast_hot the wakeup bench's
+figures of the same signoff run stand beside the model's (each planted fault reruns the model bench
+at every corner, and a transistor wake-up there would add about five minutes to CI's fault stage).
+``make model`` runs it at tt and copies the include file into model/params.
 
 .. list-table::
    :header-rows: 1
@@ -205,15 +208,15 @@ file into model/params.
        VOUT step; a parked copy held 50 mV above VDD; the whole-macro benches' load capacitor
      - divider_ratio, divider_resistance, divider_time_constant, divider_coupling, divider_lag,
        divider_capacitance, park_resistance, and the load capacitance at the corner
-   * - bench/model_wakeup.spice
+   * - bench/model_wakeup.spice (tt only)
      - the circuit of bench/wakeup.spice, released at 0.2 us, 10 uA, to 2.7 us
      - none: the transistors' wake-up beside the model's
 
 The ramp's slopes are those of the output in a wake-up. The model's run uses the load capacitance of
 its corner, since the kit's MIM is 10% low at slow_cold and 10% high at fast_hot.
 
-The transistor wake-up sometimes stops with 'timestep too small' (doc/failures.rst, "Solver stops at
-the strobe"). The bench then runs it once more with the release 50 ns later and says so in a note.
+A transistor wake-up that stops with 'timestep too small' (doc/failures.rst, "Solver stops at the
+strobe") fails the bench; it is not run again.
 
 Agreement with the transistors
 ------------------------------

@@ -19,6 +19,8 @@ WAKEUP = ("bench/model_wakeup.spice", "v(vout) v(ready) v(pd) i(vdd) v(xdut.tap)
 
 VREF = 0.6
 WINDOW = 1e-6
+# the corner of the model's row (the specification compares the model with the transistors at typical)
+COMPARED = "tt"
 
 
 def characterise_blocks(runner, vdd):
@@ -104,11 +106,13 @@ def main(argv=None):
 
         wakeup = deck_params(WAKEUP[0])
         release, stop = wakeup["trelease"], wakeup["tstop"]
-        transistors = runner.spice("wakeup", *WAKEUP)
-        if transistors.time[-1] < stop * (1 - 1e-6):
-            raise MeasureError(f"the transistor wake-up ends at {transistors.time[-1] * 1e6:.3f} us, short of {stop * 1e6:.3f} us")
-        spice_supply = lambda start, stop: -figures.average(transistors.time, transistors["i(vdd)"], start, stop)
-        measured = wakeup_figures(transistors, vdd, release, spice_supply)
+        measured = None
+        if corner == COMPARED:
+            transistors = runner.spice("wakeup", *WAKEUP)
+            if transistors.time[-1] < stop * (1 - 1e-6):
+                raise MeasureError(f"the transistor wake-up ends at {transistors.time[-1] * 1e6:.3f} us, short of {stop * 1e6:.3f} us")
+            spice_supply = lambda start, stop: -figures.average(transistors.time, transistors["i(vdd)"], start, stop)
+            measured = wakeup_figures(transistors, vdd, release, spice_supply)
 
         program = runner.compile(folder, load_capacitance=load)
         model = runner.schedule(program, "model", vdd, stop, wakeup_schedule(release, wakeup["iload"]), vref=VREF)
@@ -122,8 +126,11 @@ def main(argv=None):
     for name in modelled:
         if name != "settled":
             print(f"{name} = {modelled[name]:.4f}")
-            print(f"{name.rsplit('_', 1)[0]}_transistors_{name.rsplit('_', 1)[1]} = {measured[name]:.4f}")
-    if modelled["settled"] and measured["settled"]:
+            if measured:
+                print(f"{name.rsplit('_', 1)[0]}_transistors_{name.rsplit('_', 1)[1]} = {measured[name]:.4f}")
+    if not measured:
+        print(f"note: the transistor wake-up runs at {COMPARED} only, where the model's row compares; at {corner} the wakeup bench's figures stand beside the model's")
+    elif modelled["settled"] and measured["settled"]:
         error = abs(modelled["t_wake_us"] - measured["t_wake_us"]) / measured["t_wake_us"]
         print(f"wakeup_error_pct = {error * 100:.2f}")
     else:
