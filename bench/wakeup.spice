@@ -7,10 +7,11 @@ vdrive vdrive 0 {vdd}
 xdut vdd 0 vout clk vref pd ready medboost
 .include parked.ic
 
-* released at 0.5 us
+* released at 0.5 us; 4.5 us after it covers READY at slow_cold (1.7 us) plus the 1 us wait and 1 us
+* average of vout_ready_v, with margin, and the wake-up row's whole 4 us
 vpd pd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
 
-.tran 0.2n 7u 0 0.5n
+.tran 0.2n 5u 0 0.5n
 .save v(vout) v(ready) v(xdut.p1)
 .save v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.a2) v(xdut.xpump.b2) v(xdut.xpump.a3) v(xdut.xpump.b3) v(xdut.xpump.v1) v(xdut.xpump.v2) v(xdut.xpump.w1) v(xdut.xpump.w2) v(xdut.xpump.w3)
 
