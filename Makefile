@@ -90,10 +90,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: python
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side (the pump core's three runs fill cores that the macro's
+# longest runs leave idle), each into its own log, printed whole when both have ended
 check: all python test
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/check; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/check/$$(basename $$config .toml).log; \
 	done; \
 	$(PYTHON) scripts/cpu_times.py build/signoff || status=1; \
 	exit $$status

@@ -5,15 +5,21 @@ from collections import defaultdict
 from pathlib import Path
 
 
-# ngspice prints 'Total analysis time' through '.options acct' or through 'rusage time'.
+# ngspice prints 'Total analysis time' through '.options acct' or through 'rusage time'; the model
+# bench prints the CPU time of its own ngspice runs as cpu_s.
+PATTERNS = {"run.log": r"Total analysis time \(seconds\) = ([\d.eE+-]+)",
+            "stress.log": r"Total analysis time \(seconds\) = ([\d.eE+-]+)",
+            "command.log": r"^cpu_s = ([\d.eE+-]+)"}
+
+
 def main():
     top = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
     seconds, runs, missing = defaultdict(float), defaultdict(int), []
-    logs = [*top.glob("*/spec/*/*/run.log"), *top.glob("*/spec/*/*/stress.log")]
+    logs = [*top.glob("*/spec/*/*/run.log"), *top.glob("*/spec/*/*/stress.log"), *top.glob("*/spec/model/*/command.log")]
     # only the sign-off runs of each configuration, not the single-bench runs of signoff sim
     for log in sorted(log for log in logs if "." not in log.relative_to(top).parts[0]):
         bench = f"{log.relative_to(top).parts[0]}/{log.parent.parent.name}"
-        found = re.findall(r"Total analysis time \(seconds\) = ([\d.eE+-]+)", log.read_text(errors="replace"))
+        found = re.findall(PATTERNS[log.name], log.read_text(errors="replace"), flags=re.M)
         if not found:
             missing.append(str(log))
             continue
