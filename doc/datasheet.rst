@@ -320,7 +320,7 @@ VREF
 Power-down timing
   PD is asynchronous. While it is high the clock driver ignores CLK, the pump rests, the comparator
   rests in precharge, the divider is cut off and discharged, and the park switch holds VOUT at VDD.
-  After PD falls the controller waits six rising CLK edges, 250 to 300 ns, before it reconnects the
+  After PD falls the controller waits six rising CLK edges, 225 to 300 ns, before it reconnects the
   divider and releases the pump, so a PD pulse of any length leaves the divider empty. READY falls
   with PD and rises at the first comparator trip after the release. The pump's phases return to
   their reset state in power-down, which can cost one packet while VOUT is being parked.

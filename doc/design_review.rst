@@ -283,3 +283,39 @@ packet after a 6 us skip, and no whole-macro run.
      - low
      - The failure note names settle_pct for what it is. One packet per droop holds at no load.
      - regulation bench, no load (row packet_per_droop)
+
+Release count
+-------------
+
+The controller's six-flip-flop release shift register was replaced by a three-bit Gray count
+(000, 001, 011, 010, 110, 111, then 101, held), which releases at the same sixth edge with four
+flip-flops instead of seven and takes 70 kit-cell transistors out of every whole-macro run. Before
+the change went to CI, a random comparison of the two RTL versions in Icarus (3.8 million samples
+of en, ready and hold under random PD and decision changes, 2430 releases) found no difference. A
+reader who had no part in the change then worked PD edges across the whole clock period, pulses
+of 1 to 500 ns, a first count left unknown for 30 ns, a stopped clock and power-up through the
+synthesised kit-cell netlist in Icarus (no ngspice), and found the count, the decode of hold and
+the capture of en sound. The release came 225.5 to 300 ns after PD fell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - C1
+     - No check read the number of release edges: a copy of the count that skipped from 010 to 111
+       (a release at the fifth edge, 175 ns after a PD fall with CLK high) passed the logic bench,
+       whose 150 ns discharge check it met.
+     - medium
+     - The controller bench now counts the rising ck edges from each PD fall to the fall of hold
+       and requires six. The five-edge copy fails it.
+     - logic bench (row logic_bench)
+   * - C2
+     - The pending list still gave the controller's old transistor count.
+     - low
+     - Corrected with the figures of the CI run after the change.
+     - signoff/pending

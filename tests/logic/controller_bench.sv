@@ -15,6 +15,7 @@ module controller_bench;
 
   // the divider's top node needs about 150 ns at slow_cold to discharge after pd rises
   localparam realtime DISCHARGE_TIME = 150ns;
+  localparam int RELEASE_EDGES = 6;
 
   real  vdd = 1.2;
   real  vref = 0.6;
@@ -51,6 +52,7 @@ module controller_bench;
   int      packets = 0;
   int      packets_at_entry = 0;
   int      edges = 0;
+  int      release_edges = 0;
   int      packet_edges = 0;
   int      burst = 0;
   int      burst_max = 0;
@@ -142,6 +144,18 @@ module controller_bench;
     if (watching)
       check($realtime - pd_rise_time >= DISCHARGE_TIME,
             $sformatf("divider held discharged for 150 ns from PD (%0.1f ns)", $realtime - pd_rise_time));
+
+  // Release count. A ck edge that comes with the PD fall (CLK high) counts, since ck can only rise
+  // once pd is already low; the count restarts at each PD rise.
+  always @(posedge pd) release_edges = 0;
+
+  always @(posedge ck)
+    if (pd === 1'b0 && hold === 1'b1) release_edges++;
+
+  always @(negedge hold)
+    if (watching)
+      check(release_edges == RELEASE_EDGES,
+            $sformatf("release at the sixth rising ck edge after PD falls (edge %0d)", release_edges));
 
   // returns once the transition of the last edge has landed
   task automatic stop_clock(logic level);
