@@ -1,9 +1,10 @@
 * drivers and load around the macro; the deck supplies vdd, vdrive, pd_source and xdut
 .include ../spice/medboost.spice
 
-* Whole-macro decks cap the time step at 0.5 ns. At 1 ns the first step into the strobe's onset
-* after a quiet stretch could settle the clock driver's edge latch on its other state, or stop
-* the run with 'timestep too small'.
+* Whole-macro decks cap the time step at 0.2 ns. A longer first step into the strobe's onset after
+* a quiet stretch can leave Newton's iteration diverged, and the kit's OSDI devices restart the
+* shorter steps from that point, so the run stops with 'timestep too small' (at 0.5 ns) or the
+* clock driver's edge latch settles on its other state (at 1 ns).
 
 * clock through a kit buffer on its own supply
 vclk clk_source 0 pulse(0 {vdd} 20n 200p 200p 24.8n 50n)

@@ -8,7 +8,7 @@ vdrive vdrive 0 pwl(0 0 1u {vdd})
 vpd pd_source 0 pwl(0 0 1u {vdd})
 xdut vdd 0 vout clk vref pd ready medboost
 
-.tran 1n 3u 0 0.5n
+.tran 1n 3u 0 0.2n
 .save v(vout) v(vdd) i(vdd)
 
 .control
