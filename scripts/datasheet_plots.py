@@ -87,7 +87,7 @@ def load(spec, sweeps):
     figure, axis = axes()
     for corner in CORNERS:
         points = runs(spec, "regulation", corner, "iload") + runs(sweeps / "load/spec", "regulation", corner, "iload")
-        rows = sorted((value, figures(folder)) for value, folder in points)
+        rows = sorted(((value, figures(folder)) for value, folder in points), key=lambda row: row[0])
         rows = [(value, found) for value, found in rows if "vavg_v" in found]
         if not rows:
             continue
