@@ -58,6 +58,18 @@ corner. The pump core now carries the two junctions as estimated capacitances (2
 isolation, 50 fF from isolation to substrate, from the isolbox's own area and perimeter figures), and
 the forward conduction is not modelled. This stays on the pending list.
 
+With the wells fixed, the isolbox was tried again on the schematic core, one per stage (28.14 by
+11.54 um, the drawn deep n-well, between the stage's p-well, its output and the substrate) in place
+of the two estimates, in hand-run copies of the pump bench at the three corners and 1.5, 2.15 and
+2.4 V, and of the whole-macro wake-up at the three corners. Every run went to its end. Flat out the
+current moved by at most 0.04 uA (0.1%) and the forward bias by at most 2 mV against the same core
+with the estimates, and the wake-up and READY times did not move (0.775, 1.377 and 0.574 us). The
+drawn core's LVS still can't match an isolbox, since Magic's rules extract none, so the schematic
+keeps the estimates. In the wake-up's first packets the schematic core gave 517 to 580 mV of
+forward bias with the estimates and 533 to 606 mV with the isolbox (printed by the wake-up bench,
+which no row reads), against 361 to 471 mV on the extracted core, which carries no isolation
+junction at all, so the extraction understates the p-wells' lag at the start of a wake-up.
+
 Gap conducts backwards
 ----------------------
 
@@ -175,6 +187,33 @@ Magic's extraction with the fingers of each device merged back into one instance
 junction areas and perimeters summed (scripts/merge_fingers.py); the pump core's own configuration
 keeps Magic's netlist as it is. The whole CI run still took 52 minutes on 8 cores.
 
+CI over its 30-minute aim
+-------------------------
+
+CI took 44 minutes on 8 cores before the pump core was drawn, 52 minutes with the drawn core, its
+layout checks and merged fingers (commit cb7c016), and 59.6 minutes once the model, the controller's
+benches and flow and the 0.5 ns step cap were in (commit 3c670c2). Three rounds of cuts were made.
+The first (above) raised the step cap, shortened the loaded regulation runs and the mismatch samples
+to 1.3 us and merged the extracted fingers. The second tried looser tolerances on a 1.3 us tt
+regulation run at 10 uA: reltol = 3e-4 took 1.26 times less time and reltol = 1e-3 1.67 times less,
+but they moved the 1 us average by +6.4 and +12.6 mV, while a step cap of 0.2 ns instead of 0.5 ns
+moved it by less than 0.1 mV, so reltol stays at 1e-4. The third took 70 of the macro's 452
+transistors out of every whole-macro run (the controller's release count in four flip-flops instead
+of seven), ran the model bench's transistor wake-up at tt only (the fault stage, which reruns that
+bench at every corner, went from 677 to 362 s), ended the wake-up runs 4.5 us after release instead
+of 6.5 us, and ran the two configurations side by side. With the 0.2 ns cap that the solver stops
+then needed (Solver stops at the strobe), the CI run of commit 754b884 took 46.3 minutes: 40.1 for
+the macro's runs, which kept all 8 cores busy, and 6.0 for its planted faults.
+
+The macro's rows need about 200 us of whole-macro simulation (30 mismatch samples and 6 loaded runs
+of 1.3 us, 3 no-load runs of 9 us, 3 stress runs of 19.5 us, 9 pulse runs of 2.7 to 3.2 us, 3
+wake-ups of 5 us, 12 us of standby, 3 us of efficiency, 9 us of power-down ramps and the model's tt
+wake-up), at 45 to 110 CPU seconds per simulated microsecond, 90% of it in the kit's device models.
+In that CI run ngspice took 19,580 CPU seconds, 41 minutes of 8 cores before the faults, the flow
+and the layout checks. Fewer samples or corners, shorter runs, looser tolerances or a controller
+simulated as logic instead of kit-cell transistors would each weaken a row or depart from the plan,
+so the aim is left open in signoff/pending.
+
 Drawn core: guard rings and gate vias
 -------------------------------------
 
@@ -276,6 +315,24 @@ well bias, all within their rows. That cap was not taken into CI in this round, 
 run with it could not be made in time to show that it stops nowhere else; it is the next thing to
 try, at a cost of about 16% more CPU time in the quiet runs (a fast_hot no-load run took 31,300
 iterations per microsecond at 0.2 ns against 26,900 at 0.5 ns).
+
+The CI run of commit 4092a40, with the controller's release count in four flip-flops instead of
+seven and the 0.5 ns cap, finished the tt no-load regulation run (as a run of the same deck by
+``signoff sim`` had) but stopped in four others: the tt and fast_hot wake-ups at 4.73 and 0.73 us,
+the fast_hot stress run at 1.98 us and mismatch sample 15 at 1.16 us. The node that ngspice names
+is the second in its node order (the initial solution lists clk_source, then xclkbuf.net1), that
+is, the first node that no source fixes, so at the stop every node fails the convergence test at
+once. A rerun of the tt no-load stop of commit 3c670c2 with every node saved showed the last
+accepted step at the full 0.5 ns, with the strobe delay's last stage falling 0.22 V in each step
+and the xor's stack node rising 0.34 V in the last one. Reading ngspice's source gives a reason
+why no shorter step recovers: after a failed Newton iteration the step is cut by 8 and the
+iteration starts again from the last iterate, and the kit's devices, compiled Verilog-A models
+loaded through OSDI, are evaluated at that iterate, where ngspice's built-in models predict their
+first bias from the accepted time points. Once one iteration diverges, the step falls to 1e-21 s.
+This was read, not tested on a rebuilt ngspice. The whole-macro decks now cap the step at 0.2 ns,
+the four stopped runs finish with it (the tt and fast_hot wake-ups gave 0.751 and 0.551 us, as
+before, and sample 15 gave 2.450 V), and a loaded 1.3 us regulation run costs 5% more CPU time, a
+3 us power-down run 55% more.
 
 Phase latch that flipped in one step
 ------------------------------------
