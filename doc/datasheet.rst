@@ -89,11 +89,10 @@ high, MIM low) and fast_hot (ff, 1.32 V, 85 C, rhigh low, MIM high), with the ki
 Electrical characteristics
 --------------------------
 
-The figures come from one CI run (``.ci/run`` on a clean clone of commit 3c670c2, ``signoff run`` on
-both configurations, 59.6 minutes). The pump core in every whole-macro row and in the pump bench is
+The figures come from one CI run (``.ci/run`` on a clean clone of commit 754b884, ``signoff run`` on
+both configurations, 46.3 minutes). The pump core in every whole-macro row and in the pump bench is
 Magic's extraction of the drawn core; the clock driver, comparator, divider, park switch and
-controller are simulated from their schematics. "stop" marks a run that ended with ngspice's
-'timestep too small' and gave no figure.
+controller are simulated from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -113,25 +112,25 @@ controller are simulated from their schematics. "stop" marks a run that ended wi
      - wakeup
    * - VOUT averaged over 1 us from 1 us after READY, 10 uA
      - 2.25 to 2.55 V
-     - 2.427 V
+     - 2.426 V
      - 2.415 V
-     - 2.419 V
+     - 2.421 V
      - wakeup
    * - ripple, 10 uA
      - 200 mV
      - 130 mV
-     - 87 mV
-     - 119 mV
+     - 86 mV
+     - 114 mV
      - wakeup
    * - lowest and highest 1 us average, no load
      - 2.25 to 2.55 V
-     - stop
+     - 2.399 to 2.469 V
      - 2.398 to 2.457 V
-     - 2.403 to 2.488 V
+     - 2.402 to 2.488 V
      - regulation
    * - 1 us average, 10 uA
      - 2.25 to 2.55 V
-     - 2.419 V
+     - 2.418 V
      - 2.405 V
      - 2.425 V
      - regulation
@@ -143,19 +142,19 @@ controller are simulated from their schematics. "stop" marks a run that ended wi
      - regulation
    * - mismatch, mean -3 to +3 sigma of 30 samples, 10 uA
      - 2.25 to 2.55 V
-     - 2.304 to 2.539 V (mean 2.422 V, sigma 39 mV)
+     - 2.303 to 2.542 V (mean 2.422 V, sigma 40 mV)
      -
      -
      - regulation
    * - packets for one droop, no load
      - 1
-     - stop
+     - 1
      - 1
      - 1
      - regulation
    * - switch well forward bias in regulation, 0 and 20 uA
      - 400 mV
-     - 267 mV (20 uA; no load: stop)
+     - 277 mV
      - 216 mV
      - 368 mV
      - regulation
@@ -167,27 +166,27 @@ controller are simulated from their schematics. "stop" marks a run that ended wi
      - pump
    * - standby current, 100 nA load
      - 10 uA
-     - 7.81 uA
+     - 7.82 uA
      -
      -
      - standby
    * - power-down current, with the controller's Liberty leakage
      - 1 uA
-     - 0.076 uA
-     - 0.082 uA
-     - 0.418 uA
+     - 0.075 uA
+     - 0.078 uA
+     - 0.377 uA
      - powerdown
    * - largest voltage across a device's terminals
      - 3.3 V
-     - 2.61 V
+     - 2.60 V
      - 2.58 V
      - 2.63 V
      - stress
    * - highest VOUT after a PD pulse of 2 ns, 10 ns or 500 ns, 10 uA
      - 2.65 V
-     - 2.489 V
+     - 2.494 V
      - 2.447 V
-     - 2.470 V
+     - 2.469 V
      - pdpulse
    * - back within 2.15 to 2.65 V after a PD pulse
      - 4 us
@@ -197,7 +196,7 @@ controller are simulated from their schematics. "stop" marks a run that ended wi
      - pdpulse
    * - efficiency at 20 uA (stretch)
      - 35%
-     - 42.0%
+     - 41.9%
      -
      -
      - efficiency
@@ -228,13 +227,19 @@ controller are simulated from their schematics. "stop" marks a run that ended wi
    * - model's wake-up against the transistors'
      - 15% (tt)
      - 3.24%
-     - 3.61%
+     - 3.60%
      - 4.18%
-     - model
+     - model (tt); model against wakeup
 
-The standby current divides into clock driver 4.53 uA, comparator 2.61 uA, pump input 0.43 uA and
-controller 0.24 uA, and the divider draws 0.26 uA from VOUT. Sweeps of load, supply, temperature and
-PD pulse length on transistors are in doc/sweeps.rst.
+The standby current divides into clock driver 4.52 uA, comparator 2.63 uA, pump input 0.43 uA and
+controller 0.24 uA, and the divider draws 0.26 uA from VOUT. In the first packets of a wake-up the
+switch wells see up to 405, 361 and 471 mV of forward bias at tt, slow_cold and fast_hot (wakeup
+bench, printed without a limit, since the specification's row covers flat out and regulation), and
+517 to 580 mV on the schematic core in hand-run copies of those decks (the extraction lacks the
+schematic's estimated isolation junctions; doc/failures.rst, "Isolation box stops the transient").
+Sweeps of load, supply, temperature and PD pulse length on transistors are in doc/sweeps.rst, last
+made on commit 1826f31, before the controller's release count and the 0.2 ns step cap changed.
+Neither change moved the 1 us average of a tt regulation run at 10 uA by more than 0.1 mV.
 
 Noise
 -----
@@ -284,8 +289,8 @@ The pump core is drawn in Magic by layout/pump_core.tcl (``make layout``) with t
 procedures. It measures 19,910 um2, passes the kit's DRC with no error, matches its schematic in LVS,
 and its C-only extraction stands in for the schematic in every whole-macro run. The clock driver,
 comparator, divider, park switch and controller are not drawn; the controller has been through the
-kit's OpenROAD flow on its own (flow/run.sh), which routes it in 36.4 by 36.4 um with 479 um2 of
-cells, no routing violation, and setup and hold slack of at least 4.60 and 0.11 ns at the slow and
+kit's OpenROAD flow on its own (flow/run.sh), which routes it on a 1,040 um2 die with 368 um2 of
+cells, no routing violation, and setup and hold slack of at least 4.57 and 0.17 ns at the slow and
 fast corners with a 5% derate.
 
 .. image:: pump_core_layout.png
@@ -334,9 +339,9 @@ Stopped clock
 Verification status
 -------------------
 
-Every row of the specification's table holds at the three corners in that CI run, except the four
-regulation rows that read the tt no-load run, which stopped at 2.40 us with ngspice's 'timestep too
-small' and gave no figure. Those rows, the parts of the specification that are not met, and the
-checks that signoff can't make on this design are listed with their reasons in signoff/pending.
+Every row of the specification's table holds at the three corners in that CI run, and the mismatch
+row holds over its 30 samples; signoff's verdict on the macro's configuration is SIGNOFF PASS. The
+parts of the specification that are not met (among them CI's 30-minute aim) and the checks that
+signoff can't make on this design are listed with their reasons in signoff/pending.
 The design failures and their fixes are in doc/failures.rst and the design reviews in
 doc/design_review.rst.

@@ -76,9 +76,10 @@ sg13g2_lgcp_1.sv stands in for the kit's clock gate, whose Verilog view Icarus r
 Parameters
 ----------
 
-The model bench of the CI run of commit 3c670c2 gave these values (the same runs as the agreement
-table below). The pump's current at 2.4 V lies within 3% of the pump bench's figures in that run
-(57.7, 31.2 and 89.1 uA).
+The model bench of the CI run of commit 754b884 gave these values (the same runs as the agreement
+table below, and the same values as in the CI run of commit 3c670c2, before the controller's release
+count changed). The pump's current at 2.4 V lies within 3% of the pump bench's figures in that run
+(57.6, 31.2 and 89.1 uA).
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +188,8 @@ header and cells, writes medboost_params.svh, runs the model in Icarus and print
 wake-up figures. At tt, where the model's row compares, it also runs a third deck, the transistor
 wake-up, and prints its figures beside the model's; at slow_cold and fast_hot the wakeup bench's
 figures of the same signoff run stand beside the model's (each planted fault reruns the model bench
-at every corner, and a transistor wake-up there would add about five minutes to CI's fault stage).
+at every corner; without the transistor wake-up at slow_cold and fast_hot the fault stage of CI
+took 362 s instead of 677 s).
 ``make model`` runs it at tt and copies the include file into model/params.
 
 .. list-table::
@@ -221,10 +223,13 @@ strobe") fails the bench; it is not run again.
 Agreement with the transistors
 ------------------------------
 
-Each column is one run of the model bench in the CI run of commit 3c670c2: the model with that run's
-parameters against the transistors (extracted pump core, the other blocks from their schematics) on
-the same wake-up, 10 uA load. The average, ripple and supply current are taken over the last
-microsecond of the run, 1.5 to 2.5 us after release.
+Each model column is one run of the model bench in the CI run of commit 754b884, with that run's
+parameters. At tt the transistor column is the bench's own transistor wake-up (extracted pump core,
+the other blocks from their schematics) on the same stimulus, 10 uA load. At slow_cold and fast_hot
+it is the wakeup bench of the same CI run, which releases PD at 0.5 us instead of 0.2 us and measures
+its average and ripple over other windows, so only its wake-up and READY times stand beside the
+model's. The model's average, ripple and supply current are taken over the last microsecond of its
+run, 1.5 to 2.5 us after release.
 
 .. list-table::
    :header-rows: 1
@@ -233,20 +238,20 @@ microsecond of the run, 1.5 to 2.5 us after release.
      - tt model
      - tt transistors
      - slow_cold model
-     - slow_cold transistors
+     - slow_cold transistors (wakeup)
      - fast_hot model
-     - fast_hot transistors
+     - fast_hot transistors (wakeup)
    * - wake-up (us)
      - 0.775
      - 0.751
      - 1.400
-     - 1.351
+     - 1.352
      - 0.574
      - 0.551
    * - READY after release (us)
      - 0.921
      - 0.921
-     - 1.720
+     - 1.721
      - 1.671
      - 0.671
      - 0.671
@@ -254,35 +259,35 @@ microsecond of the run, 1.5 to 2.5 us after release.
      - 2.416
      - 2.445
      - 2.413
-     - 2.419
-     - 2.426
-     - 2.439
+     -
+     - 2.427
+     -
    * - average (V)
      - 2.409
      - 2.426
      - 2.393
-     - 2.407
+     -
      - 2.417
-     - 2.420
+     -
    * - ripple (mV)
      - 57
      - 128
      - 193
-     - 162
+     -
      - 83
-     - 112
+     -
    * - VDD current (uA)
      - 53.9
      - 55.9
      - 72.6
-     - 69.4
+     -
      - 62.7
-     - 60.8
+     -
 
-The wake-up time agrees within 3.24% at tt (row model_wakeup, limit 15%), 3.61% at
-slow_cold and 4.18% at fast_hot. The bench took 350, 436 and 381 ngspice CPU
-seconds. At slow_cold both runs settle late enough that their last microsecond still holds the end of
-the wake-up, which is why the ripple there is larger.
+The wake-up time agrees within 3.24% at tt (row model_wakeup, limit 15%), 3.60% at slow_cold and
+4.18% at fast_hot. The bench took 334, 62 and 75 ngspice CPU seconds. At slow_cold the model settles
+late enough that its last microsecond still holds the end of the wake-up, which is why its ripple
+there is larger.
 
 The transistors' ripple is larger because a droop there often draws two packets. In a tt run the
 comparator decided low with the tap 7 mV above VREF while the first packet was still arriving, a case
@@ -297,8 +302,8 @@ project's own, which holds the model's average to the regulation window of 2.25 
 corner. The planted fault tests/faults/divider_cap_digits.patch swaps two digits of the lower divider
 capacitor's side. The divider current and DC ratio do not move, but the characterised coupling falls
 to 0.213, so the output overshoots after release. In the CI run of commit 3c670c2 signoff applied it
-to a copy and the row failed (faults: 3 of 3 caught); run by hand on a patched copy, the model's
-average read 2.751 V at tt and 2.614 V at slow_cold. Neither wake-up settled within the run, so the
+to a copy and the row failed (faults: 3 of 3 caught, also in the CI run of commit 754b884); run by
+hand on a patched copy, the model's average read 2.751 V at tt and 2.614 V at slow_cold. Neither wake-up settled within the run, so the
 bench left out the wake-up agreement.
 
 Records

@@ -46,7 +46,7 @@ The design rests on four points:
 ## Results
 
 doc/datasheet.rst is the reference manual, with every figure at the three corners and the curves. Its
-figures come from one CI run (`.ci/run` on a clean clone of commit 3c670c2, `signoff run` on both
+figures come from one CI run (`.ci/run` on a clean clone of commit 754b884, `signoff run` on both
 configurations) with the kit's models at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, rhigh high,
 MIM low) and fast_hot (ff, 1.32 V, 85 C, rhigh low, MIM high). The pump core is drawn, and every
 whole-macro row and the pump bench simulate Magic's extraction of it; the other blocks are simulated
@@ -55,20 +55,21 @@ from their schematics.
 | figure | limit | tt | slow_cold | fast_hot | bench of the CI run | netlist |
 |---|---|---|---|---|---|---|
 | wake-up time, 10 uA | 4 us | 0.751 us | 1.352 us | 0.551 us | wakeup | extracted core |
-| VOUT 1 us after READY, 10 uA | 2.25 to 2.55 V | 2.427 V | 2.415 V | 2.419 V | wakeup | extracted core |
-| ripple, 10 uA | 200 mV | 130 mV | 87 mV | 119 mV | wakeup | extracted core |
-| 1 us averages, 0 to 20 uA | 2.25 to 2.55 V | 2.415 to 2.419 V (no load: stop) | 2.392 to 2.457 V | 2.403 to 2.488 V | regulation | extracted core |
-| mismatch, mean -3 to +3 sigma, 10 uA | 2.25 to 2.55 V | 2.304 to 2.539 V | | | regulation | extracted core |
-| standby current, 100 nA load | 10 uA | 7.81 uA | | | standby | extracted core |
-| power-down current | 1 uA | 0.076 uA | 0.082 uA | 0.418 uA | powerdown | extracted core |
-| largest terminal voltage | 3.3 V | 2.61 V | 2.58 V | 2.63 V | stress | extracted core |
-| efficiency at 20 uA (stretch) | 35% | 42.0% | | | efficiency | extracted core |
-| model's wake-up against the transistors' | 15% | 3.2% | 3.6% | 4.2% | model | model against extracted core |
+| VOUT 1 us after READY, 10 uA | 2.25 to 2.55 V | 2.426 V | 2.415 V | 2.421 V | wakeup | extracted core |
+| ripple, 10 uA | 200 mV | 130 mV | 86 mV | 114 mV | wakeup | extracted core |
+| 1 us averages, 0 to 20 uA | 2.25 to 2.55 V | 2.399 to 2.469 V | 2.392 to 2.457 V | 2.402 to 2.488 V | regulation | extracted core |
+| mismatch, mean -3 to +3 sigma, 10 uA | 2.25 to 2.55 V | 2.303 to 2.542 V | | | regulation | extracted core |
+| standby current, 100 nA load | 10 uA | 7.82 uA | | | standby | extracted core |
+| power-down current | 1 uA | 0.075 uA | 0.078 uA | 0.377 uA | powerdown | extracted core |
+| largest terminal voltage | 3.3 V | 2.60 V | 2.58 V | 2.63 V | stress | extracted core |
+| efficiency at 20 uA (stretch) | 35% | 41.9% | | | efficiency | extracted core |
+| model's wake-up against the transistors' | 15% at tt | 3.2% | 3.6% | 4.2% | model; at slow_cold and fast_hot against wakeup | model against extracted core |
 
-"stop" marks the one run of that CI that ended with ngspice's 'timestep too small' (doc/failures.rst,
-"Solver stops at the strobe"). The rows it leaves without a figure, and every other open item, are
-in `signoff/pending`, which CI prints. The controller passes its testbench and reset test and routes
-through the kit's OpenROAD flow with positive slack at both corners. The drawn pump core measures
+Every row of the macro's configuration is met in that run (SIGNOFF PASS for signoff/medboost.toml).
+The open items, among them the pump core's own row that signoff can't place on the drawn core and
+CI's time (46 minutes against the 30-minute aim), are in `signoff/pending`, which CI prints. The
+controller passes its testbench and reset test and routes through the kit's OpenROAD flow with
+positive slack at both corners. The drawn pump core measures
 19,910 um2, passes the kit's DRC and matches its schematic in LVS. Design failures are in
 doc/failures.rst and the reviews in doc/design_review.rst.
 
