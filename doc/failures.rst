@@ -160,9 +160,9 @@ came back under 2.55 V only about 9 us later. A sweep of the pulse length at fas
 cut (pdpulse bench, schematic, ``signoff sim ... pdpulse --corner fast_hot``) found the shortest
 pulse that disturbs the output: 2 ns lifted it to 2.57 V, 5 ns to 2.71 V with a 2.56 V average three
 microseconds later, and 10 and 20 ns left it outside 2.15 to 2.65 V three microseconds later. The
-divider's discharge and the park switch now follow the controller's release (``hold``, the inverse of
-the second synchroniser flip-flop) instead of PD, so both divider nodes are discharged for the pulse
-plus at least one clock cycle, and the output wakes as from a long power-down.
+divider's discharge and the park switch now follow the controller's release (``hold``, high from PD
+until the release, six clock edges after PD falls) instead of PD, so both divider nodes are
+discharged for the pulse plus at least 225 ns, and the output wakes as from a long power-down.
 
 Whole-macro runs cost a minute per microsecond
 ----------------------------------------------
@@ -173,8 +173,9 @@ nanosecond after the CLK edge (the kit buffer that drives CLK, the clock driver'
 transmission-gate latches), 15% at 2 to 3 ns (the phase edges) and 27% at 8 to 18 ns (strobe and
 comparator). The pump's own charge transfer takes few. Between the edges the step was held at the
 deck's 0.2 ns print step, which ngspice also takes as the largest step. A 1 ns largest step took 20%
-off; a 2 ns step took the same but let a fast_hot power-down run stop at the strobe. The cap is now
-0.5 ns, since 1 ns let the solver stop or flip a latch at the strobe (Solver stops at the strobe).
+off; a 2 ns step took the same but let a fast_hot power-down run stop at the strobe. The cap is back
+at 0.2 ns, since 1 ns and then 0.5 ns let the solver stop or flip a latch at the strobe (Solver
+stops at the strobe).
 Looser tolerances were tried and dropped: at ``reltol=1e-3`` the macro never started (VOUT fell to
 0.76 V), and ``trtol=15`` or ``reltol=3e-4`` moved the wake-up slope by under 1.5 mV but changed the
 later packet pattern. The loaded regulation runs, the mismatch samples among them, now end 1.3 us
