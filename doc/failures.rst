@@ -195,10 +195,10 @@ CI took 44 minutes on 8 cores before the pump core was drawn, 52 minutes with th
 layout checks and merged fingers (commit cb7c016), and 59.6 minutes once the model, the controller's
 benches and flow and the 0.5 ns step cap were in (commit 3c670c2). Three rounds of cuts were made.
 The first (above) raised the step cap, shortened the loaded regulation runs and the mismatch samples
-to 1.3 us and merged the extracted fingers. The second tried looser tolerances on a 1.3 us tt
-regulation run at 10 uA: reltol = 3e-4 took 1.26 times less time and reltol = 1e-3 1.67 times less,
-but they moved the 1 us average by +6.4 and +12.6 mV, while a step cap of 0.2 ns instead of 0.5 ns
-moved it by less than 0.1 mV, so reltol stays at 1e-4. The third took 70 of the macro's 452
+to 1.3 us and merged the extracted fingers. The second tried looser tolerances on hand-run copies of
+the tt 10 uA regulation run of commit 3c670c2 (1.3 us): reltol = 3e-4 ran 1.26 times faster and
+reltol = 1e-3 1.67 times faster, but they moved the 1 us average by +6.4 and +12.6 mV, while a step
+cap of 0.2 ns instead of 0.5 ns moved it by less than 0.1 mV, so reltol stays at 1e-4. The third took 70 of the macro's 452
 transistors out of every whole-macro run (the controller's release count in four flip-flops instead
 of seven), ran the model bench's transistor wake-up at tt only (the fault stage, which reruns that
 bench at every corner, went from 677 to 362 s), ended the wake-up runs 4.5 us after release instead
