@@ -140,11 +140,6 @@ module controller_bench;
     if (watching && $realtime - pd_rise_time >= 5ns)
       check(packets == packets_at_entry, "no packet in power-down");
 
-  always @(negedge hold)
-    if (watching)
-      check($realtime - pd_rise_time >= DISCHARGE_TIME,
-            $sformatf("divider held discharged for 150 ns from PD (%0.1f ns)", $realtime - pd_rise_time));
-
   // Release count. A ck edge that comes with the PD fall (CLK high) counts, since ck can only rise
   // once pd is already low; the count restarts at each PD rise.
   always @(posedge pd) release_edges = 0;
@@ -153,9 +148,12 @@ module controller_bench;
     if (pd === 1'b0 && hold === 1'b1) release_edges++;
 
   always @(negedge hold)
-    if (watching)
+    if (watching) begin
+      check($realtime - pd_rise_time >= DISCHARGE_TIME,
+            $sformatf("divider held discharged for 150 ns from PD (%0.1f ns)", $realtime - pd_rise_time));
       check(release_edges == RELEASE_EDGES,
             $sformatf("release at the sixth rising ck edge after PD falls (edge %0d)", release_edges));
+    end
 
   // returns once the transition of the last edge has landed
   task automatic stop_clock(logic level);
