@@ -7,9 +7,8 @@ from pathlib import Path
 
 # ngspice prints 'Total analysis time' through '.options acct' or through 'rusage time'; the model
 # bench prints the CPU time of its own ngspice runs as cpu_s.
-PATTERNS = {"run.log": r"Total analysis time \(seconds\) = ([\d.eE+-]+)",
-            "stress.log": r"Total analysis time \(seconds\) = ([\d.eE+-]+)",
-            "command.log": r"^cpu_s = ([\d.eE+-]+)"}
+ANALYSIS = r"Total analysis time \(seconds\) = ([\d.eE+-]+)"
+PATTERNS = {"run.log": ANALYSIS, "stress.log": ANALYSIS, "command.log": r"^cpu_s = ([\d.eE+-]+)"}
 
 
 def main():
