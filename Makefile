@@ -65,15 +65,20 @@ layout_plot: build/layout/pump_core.mag
 # controller
 KIT_CELLS := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-synth: build/spice/medboost_ctrl.spice
+synth: build/spice/medboost_ctrl.spice build/cosim/medboost_ctrl_registers.vvp
 
 build/synth/medboost_ctrl.json: rtl/medboost_ctrl.sv scripts/synth.tcl
 	@mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c scripts/synth.tcl
 
-build/spice/medboost_ctrl.spice: build/synth/medboost_ctrl.json scripts/cells_to_spice.py
-	@mkdir -p build/spice
-	$(PYTHON) scripts/cells_to_spice.py $< medboost_ctrl $(KIT_CELLS) $@
+# the registers and their next-state logic run in Icarus inside ngspice (d_cosim); the clock gate and
+# the gates that drive en and hold stay kit-cell transistors
+build/spice/medboost_ctrl.spice build/cosim/medboost_ctrl_registers.v &: build/synth/medboost_ctrl.json scripts/cells_to_spice.py
+	@mkdir -p build/spice build/cosim
+	$(PYTHON) scripts/cells_to_spice.py $< medboost_ctrl $(KIT_CELLS) build/spice/medboost_ctrl.spice build/cosim/medboost_ctrl_registers.v
+
+build/cosim/medboost_ctrl_registers.vvp: build/cosim/medboost_ctrl_registers.v scripts/cosim_build.py
+	$(PYTHON) scripts/cosim_build.py $< $@
 
 # controller through the stock OpenROAD flow at its slow and fast corners (its make lvs fails as installed and is not run)
 flow:

@@ -94,3 +94,31 @@ def flatten(subcircuits, top):
 
     visit(top, "", {}, 0)
     return found
+
+
+def net_name(subcircuits, top, model, net):
+    """The flattened name of a net of the one instance of subcircuit model under the top level."""
+    found = []
+
+    def visit(lines, prefix, mapping, depth):
+        if depth > 20:
+            raise MeasureError("the netlist nests subcircuits more than 20 deep")
+        for line in lines:
+            words = [w for w in re.split(r"\s+", re.sub(r"\s*=\s*", "=", line)) if w]
+            if words[0][0].lower() != "x":
+                continue
+            plain = [w.lower() for w in words[1:] if "=" not in w and w.lower() != "params:"]
+            name, nodes = prefix + words[0].lower(), [mapping.get(n, prefix + n) for n in plain[:-1]]
+            if plain[-1] not in subcircuits:
+                continue
+            ports, body = subcircuits[plain[-1]]
+            inner = dict(zip(ports, nodes))
+            if plain[-1] == model:
+                found.append(inner.get(net.lower(), f"{name}.{net.lower()}"))
+            else:
+                visit(body, name + ".", inner, depth + 1)
+
+    visit(top, "", {}, 0)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} instances of {model} in the netlist, not one")
+    return found[0]

@@ -14,9 +14,15 @@ from .waveform import MeasureError, read_wrdata
 ERRORS = re.compile(r"(?im)^(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector")
 
 
+ROOT = Path(__file__).resolve().parent.parent
+
+
 # A plain deck can't save every device terminal of the flattened netlist, so the deck is written here.
 def inline(path, parents=()):
-    """The deck's lines with the project's own includes read in; title, control section and .end left out."""
+    """The deck's lines with the project's own includes read in; title, control section and .end left out.
+
+    $ROOT, which signoff replaces in a plain deck (the co-simulated registers' image), becomes the project's folder.
+    """
     lines, control = [], False
     text = path.read_text(errors="replace").splitlines()
     for line in text[0 if parents else 1:]:
@@ -37,7 +43,7 @@ def inline(path, parents=()):
                 raise MeasureError(f"{path} includes {target} in a loop")
             lines += inline(target, (*parents, path.resolve()))
             continue
-        lines.append(line)
+        lines.append(line.replace("$ROOT", str(ROOT)))
     return lines
 
 

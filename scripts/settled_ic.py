@@ -2,22 +2,46 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 from measure import read_wrdata  # noqa: E402
+from measure import netlist  # noqa: E402
+sys.path.insert(0, str(ROOT / "scripts"))
+from cells_to_spice import start_models  # noqa: E402
+
+CONTROLLER = ROOT / "build/spice/medboost_ctrl.spice"
+REGISTER_NETS = ROOT / "build/cosim/medboost_ctrl_registers.nets"
+MACRO = ROOT / "spice/medboost.spice"
+DECK = ROOT / "bench/settle.spice"
 
 
 def main():
     source, target = Path(sys.argv[1]), Path(sys.argv[2])
     waves = read_wrdata(source)
-    # The macro's own nets and its output. Nodes that a bench source drives are left to the source, and
+
+    # the co-simulated registers' outputs, which their bridges drive
+    subcircuits, top = netlist.read([CONTROLLER, MACRO, DECK])
+    registers = {}
+    for net in REGISTER_NETS.read_text().split():
+        column = netlist.net_name(subcircuits, top, "medboost_ctrl", net)
+        if column not in waves.columns:
+            sys.exit(f"settled_ic: {source} has no column {column}")
+        registers[net] = int(waves[column][-1] > waves["vdd"][-1] / 2)
+
+    # The macro's own nets and its output. Nodes that a bench source or a bridge drives are left to it, and
     # numbered nodes inside kit devices are left out, since an extracted block has other ones.
+    driven = {netlist.net_name(subcircuits, top, "medboost_ctrl", net) for net in registers}
     nodes = [name for name in waves.columns if "#" not in name and (name.startswith("xdut.") or name == "vout")
-             and not name.rsplit(".", 1)[-1].isdigit()]
+             and not name.rsplit(".", 1)[-1].isdigit() and name not in driven]
     lines = [f"* written by scripts/settled_ic.py from {source.name}, the last point of bench/settle.spice at tt;"
              " run 'make settled' after any change to a block"]
     lines += [f".ic v({name})={waves[name][-1]:.6g}" for name in sorted(nodes)]
+    models = target.with_suffix(".models")
+    start_models("medboost_ctrl_registers", list(registers), registers, models)
+    lines += ["", "* the controller's registers, loaded at the start", *models.read_text().splitlines()[1:]]
+    models.unlink()
     target.write_text("\n".join(lines) + "\n")
-    print(f"{target}: {len(nodes)} nodes at {waves.time[-1] * 1e6:.4f} us")
+    print(f"{target}: {len(nodes)} nodes and {len(registers)} registers at {waves.time[-1] * 1e6:.4f} us")
 
 
 if __name__ == "__main__":
