@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := pump_core clock_driver comparator divider park_switch
 CONFIG := signoff/medboost.toml
 
-.PHONY: all netlist synth layout layout_plot schematic_plots python check test wakeup settled crossings sweeps datasheet_plots flow logic model records clean
+.PHONY: all netlist synth layout layout_plot schematic_plots python check test isolation_ties wakeup settled crossings sweeps datasheet_plots flow logic model records clean
 
 all: netlist synth layout
 
@@ -35,7 +35,12 @@ build/python.stamp: requirements.txt
 # drawn pump core (Magic in batch; the generated device cells are written beside it)
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/pump_core.mag build/lvs/pump_core.spice build/extracted/pump_core_merged.spice
+layout: build/layout/pump_core.mag build/lvs/pump_core.spice build/extracted/pump_core_merged.spice isolation_ties
+
+# Each deep n-well must reach its stage output through its n-tap (stage outputs from the bottom up).
+# LVS can't see a floating one, because Magic's SG13G2 rules extract no isolbox.
+isolation_ties: build/layout/pump_core.mag
+	$(PYTHON) scripts/isolation_ties.py build/layout/pump_core.gds v1 v2 vout
 
 # Magic's extraction with each device's fingers merged back into one instance, for the whole-macro runs
 build/extracted/pump_core_merged.spice: build/layout/pump_core.mag build/lvs/pump_core.spice scripts/merge_fingers.py
