@@ -5,9 +5,9 @@ PYTHON ?= python3
 CELLS := pump_core clock_driver comparator divider park_switch
 CONFIG := signoff/medboost.toml
 
-.PHONY: all netlist synth layout layout_plot schematic_plots python check test isolation_ties wakeup settled crossings sweeps datasheet_plots flow logic model records clean
+.PHONY: all netlist fixture synth layout layout_plot schematic_plots python check test isolation_ties wakeup settled crossings sweeps datasheet_plots flow logic model records clean
 
-all: netlist synth layout
+all: netlist fixture synth layout
 
 # leaf schematics
 netlist: $(CELLS:%=build/spice/%.spice)
@@ -20,6 +20,17 @@ build/spice/%.spice: xschem/%.sch
 
 # the clock driver's sub-schematics are netlisted into its file
 build/spice/clock_driver.spice: $(wildcard xschem/clock_*.sch xschem/clock_*.sym)
+
+# The pump bench's clock driver and comparator as real subcircuits. xschem comments out a top
+# cell's own .subckt and .ends lines, and the pump core's configuration lists neither block.
+FIXTURES := clock_driver comparator
+
+fixture: $(FIXTURES:%=build/fixture/%.spice)
+
+build/fixture/%.spice: build/spice/%.spice
+	@mkdir -p build/fixture
+	sed -e 's/^\*\*\.subckt $* /.subckt $* /' -e 's/^\*\*\.ends$$/.ends/' $< > $@
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends$$' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 pump core with its clock driver, flat out, VOUT held
 .include ../build/spice/pump_core.spice
-.include ../build/spice/clock_driver.spice
-.include ../build/spice/comparator.spice
+.include ../build/fixture/clock_driver.spice
+.include ../build/fixture/comparator.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vhold=2.4
