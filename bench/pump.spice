@@ -23,11 +23,8 @@ xen en en_src vlogic 0 sg13g2_buf_1
 xdrv clk pd en ck strobe p1 p2 vdrv 0 clock_driver
 xpump vin vout p1 p2 0 pump_core
 
-* controller flip-flops on ck
-xff1 q1 qn1 ck 0 vlogic vlogic 0 sg13g2_dfrbp_1
-xff2 q2 qn2 ck 0 vlogic vlogic 0 sg13g2_dfrbp_1
-xff3 q3 qn3 ck 0 vlogic vlogic 0 sg13g2_dfrbp_1
-xff4 q4 qn4 ck 0 vlogic vlogic 0 sg13g2_dfrbp_1
+* ck drives the controller's clock gate alone, open before READY
+xgate gclk ck vlogic vlogic 0 sg13g2_lgcp_1
 
 * comparator on the strobe, inputs apart by 10 mV so that every decision is clean
 vcmp vcmp 0 {vdd}
