@@ -319,3 +319,50 @@ the capture of en sound. The release came 225.5 to 300 ns after PD fell.
      - low
      - Corrected with the figures of the CI run after the change.
      - signoff/pending
+
+Review of the drawn core
+------------------------
+
+The landed project with the drawn core was run whole on a clean clone (SIGNOFF PASS on the macro's
+configuration), its netlists and the fast_hot wake-up were read, and held-out cases of power-down
+pulses, stopped and skewed clocks, load steps and full-load wake-up were run at fast_hot, slow_hot
+and slow_cold. All of those passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - D2
+     - The pump core's row pump_output stood on the pending list as a figure that signoff could not
+       judge on the drawn core. The configuration, not the tool, was the cause. It listed the clock
+       driver and comparator as cells without a layout, and a listed cell without a layout holds
+       the whole bench to the schematic. With the core listed alone and both blocks included as
+       plain subcircuits, signoff judged the row on the extracted core at every corner (57.66,
+       31.23 and 89.13 uA at tt, slow_cold and fast_hot).
+     - medium
+     - The pump core's configuration lists the core alone, and the row left the pending list.
+       ``make fixture`` writes the clock driver and comparator with the ``.subckt`` and ``.ends``
+       lines that xschem comments out restored, and the pump bench includes those copies. The same
+       deck serves the macro's configuration, where signoff drops the deck's copies of the cells
+       that it lists. The bench's four flip-flops on ck gave way to the one kit clock gate
+       (sg13g2_lgcp_1, GATE high) that ck drives in the controller.
+     - signoff run on the pump core's configuration (row pump_output on the extracted core, 57.65,
+       31.23 and 89.13 uA after the change); pump bench of the macro's configuration at tt
+   * - D4
+     - A floating deep n-well passes LVS, because Magic's SG13G2 rules extract no isolbox, and the
+       tie of each isolation to its stage output was checked only by reading the layout script.
+     - low
+     - scripts/isolation_ties.py follows each deep n-well of the GDS that Magic writes through its
+       n-well ring, n+ tap and contacts into the metal, and fails unless that net carries the label
+       of its stage output (v1, v2 and vout from the bottom stage up). ``make layout`` runs it on
+       every build. The planted case starts the tie's via stack on metal2, which leaves all three
+       deep n-wells floating. LVS still sees no isolation device, so the row isolation_tie_check
+       stays pending with this check named.
+     - ``make layout`` (isolation_ties); tests/test_isolation_ties.py draws the core and its
+       planted copy (tests/faults/pump_core_isolation_float.patch) in a temporary folder and
+       requires the check to pass on the first and fail on the second

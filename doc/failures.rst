@@ -237,8 +237,10 @@ Pump bench without its fixture cells
 
 In the pump core's own configuration the pump bench stopped with 'unknown subckt clock_driver',
 because the bench includes the raw xschem netlists of its clock driver and comparator, whose
-``.subckt`` line xschem comments out. Both are listed as cells of that configuration without a
-layout, so they run from their schematics.
+``.subckt`` line xschem comments out. Listing both as cells of that configuration without a
+layout, the first fix, let the bench run but held the pump core's row to the schematic. The bench
+now includes copies with those lines restored (``make fixture``), and the configuration lists the
+pump core alone.
 
 Larger comparator input pair raised the offset
 ----------------------------------------------
