@@ -1,7 +1,7 @@
 pump core with its clock driver, flat out, VOUT held
 .include ../build/spice/pump_core.spice
-.include ../build/spice/clock_driver.spice
-.include ../build/spice/comparator.spice
+.include ../build/fixture/clock_driver.spice
+.include ../build/fixture/comparator.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vhold=2.4
@@ -23,11 +23,8 @@ xen en en_src vlogic 0 sg13g2_buf_1
 xdrv clk pd en ck strobe p1 p2 vdrv 0 clock_driver
 xpump vin vout p1 p2 0 pump_core
 
-* controller flip-flops on ck
-xff1 q1 qn1 ck 0 vlogic vlogic 0 sg13g2_dfrbp_1
-xff2 q2 qn2 ck 0 vlogic vlogic 0 sg13g2_dfrbp_1
-xff3 q3 qn3 ck 0 vlogic vlogic 0 sg13g2_dfrbp_1
-xff4 q4 qn4 ck 0 vlogic vlogic 0 sg13g2_dfrbp_1
+* ck drives the controller's clock gate alone, open before READY
+xgate gclk ck vlogic vlogic 0 sg13g2_lgcp_1
 
 * comparator on the strobe, inputs apart by 10 mV so that every decision is clean
 vcmp vcmp 0 {vdd}
