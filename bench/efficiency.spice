@@ -9,7 +9,7 @@ xdut vdd 0 vout clk vref pd ready medboost
 
 vpd pd_source 0 0
 
-.tran 0.2n 3u 0 0.2n
+.tran {tmax} 3u 0 {tmax}
 .save v(vout) v(xdut.p1) i(vdd)
 
 .control

@@ -10,5 +10,5 @@ xdut vdd 0 vout clk vref pd ready medboost
 vpd pd_source 0 pwl(0 {vdd} {trelease} {vdd} {trelease+0.2n} 0)
 
 .save v(vout) v(ready) v(pd) i(vdd) v(xdut.tap) v(xdut.cmp) v(xdut.strobe) v(xdut.p1) v(clk)
-.tran 0.2n {tstop} 0 0.2n
+.tran {tmax} {tstop} 0 {tmax}
 .end

@@ -12,7 +12,7 @@ xdut vdd 0 vout clk vref pd ready medboost
 .param trelease={tpd < 0.2u ? 0.244u : 0.744u}
 vpd pd_source 0 pwl(0 0 {trelease-tpd-0.2n} 0 {trelease-tpd} {vdd} {trelease-0.2n} {vdd} {trelease} 0)
 
-.tran 0.2n {trelease+2.5u} 0 0.2n
+.tran {tmax} {trelease+2.5u} 0 {tmax}
 .save v(vout) v(ready) v(pd)
 
 .control

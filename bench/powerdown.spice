@@ -7,8 +7,9 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vdrive vdrive 0 pwl(0 0 1u {vdd})
 vpd pd_source 0 pwl(0 0 1u {vdd})
 xdut vdd 0 vout clk vref pd ready medboost
+.include ../build/cosim/medboost_ctrl_registers_parked.spice
 
-.tran 1n 3u 0 0.2n
+.tran {tmax} 3u 0 {tmax}
 .save v(vout) v(vdd) i(vdd)
 
 .control

@@ -12,7 +12,7 @@ vpd pd_source 0 0
 * No load droops slowly, so it needs whole skip periods. Under load the loop settles within
 * 0.3 us of the settled start, whatever the corner or mismatch sample, and one 1 us average follows.
 .param tstop={iload < 5u ? 9u : 1.3u}
-.tran 0.2n {tstop} 0 0.2n
+.tran {tmax} {tstop} 0 {tmax}
 .save v(vout) v(xdut.p1)
 .save v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.a2) v(xdut.xpump.b2) v(xdut.xpump.a3) v(xdut.xpump.b3) v(xdut.xpump.v1) v(xdut.xpump.v2) v(xdut.xpump.w1) v(xdut.xpump.w2) v(xdut.xpump.w3)
 

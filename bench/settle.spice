@@ -9,7 +9,7 @@ xdut vdd 0 vout clk vref pd ready medboost
 vpd pd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
 
 * only the last few steps are kept, so that every node can be saved
-.tran 0.2n 5u 4.99u
+.tran {tmax} 5u 4.99u {tmax}
 .save all
 
 .control

@@ -27,7 +27,7 @@ xcontrol ck PD cmp en READY hold control_supply VSS medboost_ctrl
 xcref VREF VSS cap_cmim w=36.5e-6 l=36.5e-6 m=1
 .ends medboost_probed
 
-.tran 0.2n 12u 0 0.2n
+.tran {tmax} 12u 0 {tmax}
 .save v(vout) v(xdut.p1) i(vdd) i(vclock) i(vpump) i(vcompare) i(vpark) i(vcontrol) i(vdivide)
 
 .control

@@ -14,5 +14,5 @@ vpd pd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0
 + 4.5u 0 4.5002u {vdd} 6.5u {vdd} 6.5002u 0
 + 8u 0 8.0002u {vdd} 18u {vdd} 18.0002u 0)
 
-.tran 0.2n 19.5u 0 0.2n
+.tran {tmax} 19.5u 0 {tmax}
 .end

@@ -11,7 +11,7 @@ xdut vdd 0 vout clk vref pd ready medboost
 * average of vout_ready_v, with margin, and the wake-up row's whole 4 us
 vpd pd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
 
-.tran 0.2n 5u 0 0.2n
+.tran {tmax} 5u 0 {tmax}
 .save v(vout) v(ready) v(xdut.p1)
 .save v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.a2) v(xdut.xpump.b2) v(xdut.xpump.a3) v(xdut.xpump.b3) v(xdut.xpump.v1) v(xdut.xpump.v2) v(xdut.xpump.w1) v(xdut.xpump.w2) v(xdut.xpump.w3)
 

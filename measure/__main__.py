@@ -111,6 +111,11 @@ def supply(arguments, waves):
     start, stop = span
     print(f"window_us = {(stop - start) * 1e6:.4f}")
     ivdd = -figures.average(t, waves["i(vdd)"], start, stop)
+    if arguments.leakage:
+        leak = _liberty_leakage(arguments.leakage)
+        print(f"ivdd_transistors_ua = {ivdd * 1e6:.4f}")
+        print(f"ileak_liberty_ua = {leak * 1e6:.5f}")
+        ivdd += leak
     print(f"ivdd_ua = {ivdd * 1e6:.4f}")
     for name in arguments.shares:
         print(f"i_{name}_ua = {figures.average(t, waves[f'i(v{name})'], start, stop) * 1e6:.4f}")
@@ -119,17 +124,22 @@ def supply(arguments, waves):
         print(f"eta_pct = {100 * pout / (vdd * ivdd):.3f}")
 
 
+def _liberty_leakage(netlists):
+    """Liberty leakage of the kit cells of netlists, the worst of the process's Liberty corners."""
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
+    if process not in LIBERTY:
+        raise MeasureError(f"no Liberty file is named for process {process}")
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+    counts = liberty.cell_counts(*netlists)
+    return max(liberty.leakage_amps(kit / f"sg13g2_stdcell_{name}.lib", counts) for name in LIBERTY[process])
+
+
 def powerdown(arguments, waves):
     """VDD current and the parked output over the last part of the run, plus the controller's Liberty leakage."""
     t = waves.time
     start = arguments.start if arguments.start else t[-1] - 0.2e-6
     transistors = -figures.average(t, waves["i(vdd)"], start, t[-1])
-    process = os.environ.get("SIGNOFF_PROCESS", "tt")
-    if process not in LIBERTY:
-        raise MeasureError(f"no Liberty file is named for process {process}")
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
-    counts = liberty.cell_counts(arguments.cells)
-    leak = max(liberty.leakage_amps(kit / f"sg13g2_stdcell_{name}.lib", counts) for name in LIBERTY[process])
+    leak = _liberty_leakage(arguments.cells)
     print(f"ivdd_transistors_ua = {transistors * 1e6:.5f}")
     print(f"ileak_liberty_ua = {leak * 1e6:.5f}")
     print(f"ivdd_ua = {(transistors + leak) * 1e6:.5f}")
@@ -151,7 +161,10 @@ def main(argv=None):
     parser.add_argument("--iload", type=float, default=0.0, help="load current for the efficiency")
     parser.add_argument("--shares", nargs="*", default=[], help="blocks with their own supply probe vNAME")
     parser.add_argument("--wells", action="store_true", help="print the pump's largest well forward bias")
-    parser.add_argument("--cells", default="build/spice/medboost_ctrl.spice", help="the controller's kit-cell netlist")
+    parser.add_argument("--cells", nargs="+", default=["build/spice/medboost_ctrl.spice", "build/cosim/medboost_ctrl_registers.v"],
+                        help="the controller's kit-cell netlists, on transistors and in Icarus")
+    parser.add_argument("--leakage", nargs="*", default=[],
+                        help="netlists of cells that run in Icarus, whose Liberty leakage adds to the supply current")
     arguments = parser.parse_args(argv)
     path = Path(arguments.file) if arguments.file else Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{arguments.bench}.txt"
     try:

@@ -6,14 +6,19 @@ from .waveform import MeasureError
 UNITS = {"1pw": 1e-12, "1nw": 1e-9, "1uw": 1e-6, "1mw": 1e-3, "1w": 1.0}
 
 
-def cell_counts(spice_path):
+def cell_counts(*paths):
+    """Kit-cell instances of SPICE netlists (x lines) and Verilog netlists (sg13g2 cells), by cell name."""
     counts = {}
-    for line in Path(spice_path).read_text().splitlines():
-        words = line.split()
-        if words and words[0][0].lower() == "x":
-            counts[words[-1]] = counts.get(words[-1], 0) + 1
-    if not counts:
-        raise MeasureError(f"{spice_path}: no cell instances")
+    for path in map(Path, paths):
+        text = path.read_text()
+        if path.suffix == ".v":
+            names = re.findall(r"(?m)^\s*(sg13g2_\w+)\s+\w+\s*\(", text)
+        else:
+            names = [line.split()[-1] for line in text.splitlines() if line.split() and line.split()[0][0].lower() == "x"]
+        if not names:
+            raise MeasureError(f"{path}: no cell instances")
+        for name in names:
+            counts[name] = counts.get(name, 0) + 1
     return counts
 
 

@@ -49,8 +49,14 @@ class Runner:
         self.header, self.cells = (Path(path).resolve() if path else None for path in (header, cells))
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cpu = 0.0
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-        lines = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {kit / name}" for name in OSDI)]
+        # ngspice reads the .spiceinit of its working folder first, so signoff's own (the configuration's
+        # [spice] init, the step control among it) is copied in when there is one
+        signoff_init = Path(os.environ.get("SPICE_USERINIT_DIR", "/nonexistent")) / ".spiceinit"
+        if signoff_init.is_file():
+            lines = signoff_init.read_text().splitlines()
+        else:
+            kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+            lines = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {kit / name}" for name in OSDI)]
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
     def run(self, name, command, quiet=False):

@@ -299,6 +299,25 @@ def test_leakage_fails_for_a_cell_without_a_figure():
         liberty.leakage_amps(CASES / "two_cells.lib", {"cell_d": 1})
 
 
+def test_cell_counts_add_spice_and_verilog_netlists(tmp_path):
+    from measure import liberty
+    spice = tmp_path / "ctrl.spice"
+    spice.write_text(".subckt ctrl a y vdd vss\nxu0 y a vdd vss sg13g2_inv_1\nxu1 n1 y vdd vss sg13g2_inv_1\n"
+                     "asense [a] [a_d] bridge\n.ends ctrl\n")
+    verilog = tmp_path / "registers.v"
+    verilog.write_text("module registers (input a, output y);\n  wire n;\n  sg13g2_inv_1 u1 (.A(a), .Y(n));\n"
+                       "  sg13g2_dfrbpq_1 u2 (.CLK(a), .D(n), .Q(y), .RESET_B(a));\nendmodule\n")
+    assert liberty.cell_counts(spice, verilog) == {"sg13g2_inv_1": 3, "sg13g2_dfrbpq_1": 1}
+
+
+def test_cell_counts_fail_on_a_netlist_without_cells(tmp_path):
+    from measure import liberty
+    empty = tmp_path / "empty.v"
+    empty.write_text("module empty;\nendmodule\n")
+    with pytest.raises(MeasureError, match="no cell instances"):
+        liberty.cell_counts(empty)
+
+
 # stress deck
 
 def test_stress_deck_reads_project_includes_and_drops_block_netlists(tmp_path):
