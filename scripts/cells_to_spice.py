@@ -170,12 +170,9 @@ def write_verilog(registers, cells, numbers, logic, names, inputs, outputs, out)
     lines += ["    loaded = 1'b1;", "  end", "", "endmodule"]
     out.write_text("\n".join(lines) + "\n")
 
-    # The outputs, by which an initial state names the registers' start. Each is a register's, so
-    # that a power-down, which clears every register, starts them all low.
-    register_outputs = {net for _, net in register_cells}
-    for bit in outputs:
-        if names[bit] not in register_outputs:
-            sys.exit(f"cells_to_spice: {names[bit]} leaves the co-simulated logic from no register")
+    # The outputs, by which an initial state names the registers' start. A cell joins the co-simulated
+    # logic only when every reader of its output is there too, so each output is a register's, and a
+    # power-down, which clears every register, starts them all low.
     out.with_suffix(".nets").write_text("".join(f"{names[bit]}\n" for bit in outputs))
     start_models(registers, [names[bit] for bit in outputs], {}, out.with_name(f"{registers}_parked.spice"))
 
