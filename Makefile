@@ -55,7 +55,7 @@ isolation_ties: build/layout/pump_core.mag
 
 # Magic's extraction with each device's fingers merged back into one instance, for the whole-macro runs
 build/extracted/pump_core_merged.spice: build/layout/pump_core.mag build/lvs/pump_core.spice scripts/merge_fingers.py
-	signoff extract signoff/pump_core.toml pump_core
+	signoff extract -D merged= signoff/pump_core.toml pump_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/pump_core.spice $@
 
 # the estimated wire loads (cparasitic) come off the drawn core, whose extraction gives the real ones

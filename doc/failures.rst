@@ -415,3 +415,33 @@ Layout fault no longer built
 Once ``make layout`` also wrote the merged extraction through ``signoff extract``, the planted p-well
 tie fault broke the build itself (its LVS fails inside the build), which signoff counts as no catch.
 The fault's build now makes only the layout and the LVS netlist, and LVS catches it.
+
+Co-simulated registers ran at a tighter truncation error
+--------------------------------------------------------
+
+With the controller's registers in Icarus through d_cosim, ngspice printed 'Reducing trtol to 1 for
+xspice 'A' devices': any XSPICE instance in a circuit lowers trtol from 7 to 1 for the whole circuit,
+so the run took more and shorter steps than the all-transistor one. The tt settle run (5 us, from
+power-down through wake-up into regulation at 10 uA, ``signoff sim signoff/medboost.toml settle``)
+took 499 CPU seconds at trtol 1 and 324 s with ``set xtrtol=7`` in the configuration's [spice] init,
+which keeps ngspice's default. The model bench's ngspice runs write their own .spiceinit, which
+ngspice reads before signoff's, and its tt transistor wake-up still ran at trtol 1 (221 s for 2.7 us).
+That runner now copies signoff's .spiceinit when signoff gives one.
+
+Co-simulated registers gave no output at the operating point
+------------------------------------------------------------
+
+The first tt regulation run at 10 uA on the co-simulated controller averaged 2.4349 V against 2.4184 V
+on the all-transistor controller. d_cosim evaluates Icarus only after the operating point, so all four
+register outputs were low there, whatever the start state. From the settled state that decodes hold
+high, and hold stayed high for the first 0.4 ns: the divider's top switch opened and its discharge
+switches pulled the tap from 0.6213 to 0.6115 V, which the divider's 5 us time constant then carried
+through the whole run. Loading the registers at the start (plusargs to Icarus, from the settled
+state) did not help, since they load after the operating point too. Each register output now passes
+an XSPICE latch held closed until Icarus signals that its registers are loaded, and the latch's
+initial level is the start level, so the operating point and the first steps see the settled state.
+scripts/settled_ic.py writes both from the settle run, and a power-down start (bench/parked.ic)
+includes the generated models with every register low. The same run then gave 2.4184 V, 126.05 mV of
+ripple, 271.6 mV of well bias and 6 packets, against 2.4184 V, 126.08 mV, 271.6 mV and 6 on the
+all-transistor controller (``signoff sim signoff/medboost.toml regulation --at iload=1e-5``, 92.5
+against 150 to 196 CPU seconds on a loaded machine).
