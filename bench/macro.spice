@@ -4,13 +4,9 @@
 * time step, for every whole-macro deck (.tran {tmax} T 0 {tmax})
 * A long first step into the strobe's onset after a quiet stretch can leave Newton's iteration
 * diverged, and the kit's OSDI devices restart the shorter steps from that point, so the run stops
-* with 'timestep too small'. Breakpoints 8 to 14 ns after each CLK edge span the strobe's onset at
-* every corner (9.7 to 12.4 ns after ck), and ngspice cuts the step after each breakpoint to a tenth
-* of the gap to the next, so the onset is entered in short steps while power-down and the quiet
-* stretches run at the larger cap.
-.param tmax=1n
-vstrobe_marks strobe_marks 0 pulse(0 1 28n 2n 2n 2n 25n)
-rstrobe_marks strobe_marks 0 1meg
+* with 'timestep too small' (at 0.5 ns, and at 0.47 ns after a breakpoint 0.9 ns before the onset)
+* or the clock driver's edge latch settles on its other state (at 1 ns).
+.param tmax=0.2n
 
 * clock through a kit buffer on its own supply
 vclk clk_source 0 pulse(0 {vdd} 20n 200p 200p 24.8n 50n)
