@@ -347,12 +347,14 @@ and slow_cold. All of those passed.
      - medium
      - The pump core's configuration lists the core alone, and the row left the pending list.
        ``make fixture`` writes the clock driver and comparator with the ``.subckt`` and ``.ends``
-       lines that xschem comments out restored, and the pump bench includes those copies. The same
-       deck serves the macro's configuration, where signoff drops the deck's copies of the cells
-       that it lists. The bench's four flip-flops on ck gave way to the one kit clock gate
-       (sg13g2_lgcp_1, GATE high) that ck drives in the controller.
+       lines that xschem comments out restored, and the pump bench includes those copies. The
+       project's own pump rows (pump_current and well_forward_bias at 1.5, 2.15 and 2.4 V) moved
+       from the macro's configuration to the pump core's, so each corner and output voltage is
+       simulated once, on the extraction with its fingers merged. The bench's four flip-flops on ck
+       gave way to the one kit clock gate (sg13g2_lgcp_1, GATE high) that ck drives in the
+       controller.
      - signoff run on the pump core's configuration (row pump_output on the extracted core, 57.65,
-       31.23 and 89.13 uA after the change); pump bench of the macro's configuration at tt
+       31.23 and 89.13 uA after the change)
    * - D4
      - A floating deep n-well passes LVS, because Magic's SG13G2 rules extract no isolbox, and the
        tie of each isolation to its stage output was checked only by reading the layout script.
