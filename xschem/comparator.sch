@@ -66,14 +66,14 @@ N 150 -600 170 -600 {lab=ln}
 N 230 -600 250 -600 {lab=lp}
 N 250 -600 250 -560 {lab=lp}
 N 200 -600 200 -640 {lab=vdd}
-N 200 -560 200 -545 {lab=strobe}
-N 200 -390 200 -400 {lab=strobe}
-N -60 -540 -80 -540 {lab=strobe}
-N -180 -390 -200 -390 {lab=strobe}
-N 40 -300 20 -300 {lab=strobe}
-N 460 -540 480 -540 {lab=strobe}
-N 580 -390 600 -390 {lab=strobe}
-N 360 -300 380 -300 {lab=strobe}
+N 200 -560 200 -545 {lab=evaluate}
+N 200 -390 200 -400 {lab=evaluate}
+N -60 -540 -80 -540 {lab=evaluate}
+N -180 -390 -200 -390 {lab=evaluate}
+N 40 -300 20 -300 {lab=evaluate}
+N 460 -540 480 -540 {lab=evaluate}
+N 580 -390 600 -390 {lab=evaluate}
+N 360 -300 380 -300 {lab=evaluate}
 N -200 -180 -90 -180 {lab=inp}
 N -30 -180 40 -180 {lab=gp}
 N 600 -180 490 -180 {lab=inn}
@@ -169,10 +169,48 @@ N 1660 -180 1680 -180 {lab=qb}
 N 1660 -370 1640 -370 {lab=qb}
 N 1720 -370 1820 -370 {lab=out}
 N 1780 -310 1780 -60 {lab=vss}
-N -300 -600 -260 -600 {lab=strobe}
-N -260 -540 -260 -60 {lab=vss}
 N -300 -640 1820 -640 {lab=vdd}
 N -300 -60 1820 -60 {lab=vss}
+N -680 -640 -540 -640 {lab=vdd}
+N -540 -640 -420 -640 {lab=vdd}
+N -420 -640 -300 -640 {lab=vdd}
+N -680 -60 -640 -60 {lab=vss}
+N -640 -60 -540 -60 {lab=vss}
+N -540 -60 -420 -60 {lab=vss}
+N -420 -60 -300 -60 {lab=vss}
+N -680 -370 -640 -370 {lab=strobe}
+N -640 -370 -600 -370 {lab=strobe}
+N -640 -310 -640 -60 {lab=vss}
+N -580 -540 -600 -540 {lab=strobe}
+N -600 -540 -600 -370 {lab=strobe}
+N -600 -370 -600 -180 {lab=strobe}
+N -600 -180 -580 -180 {lab=strobe}
+N -540 -640 -540 -570 {lab=vdd}
+N -540 -540 -520 -540 {lab=vdd}
+N -520 -540 -520 -570 {lab=vdd}
+N -520 -570 -540 -570 {lab=vdd}
+N -540 -510 -540 -370 {lab=strobe_b}
+N -540 -370 -540 -210 {lab=strobe_b}
+N -540 -150 -540 -60 {lab=vss}
+N -540 -180 -520 -180 {lab=vss}
+N -520 -180 -520 -150 {lab=vss}
+N -520 -150 -540 -150 {lab=vss}
+N -540 -370 -480 -370 {lab=strobe_b}
+N -460 -540 -480 -540 {lab=strobe_b}
+N -480 -540 -480 -370 {lab=strobe_b}
+N -480 -370 -480 -180 {lab=strobe_b}
+N -480 -180 -460 -180 {lab=strobe_b}
+N -420 -640 -420 -570 {lab=vdd}
+N -420 -540 -400 -540 {lab=vdd}
+N -400 -540 -400 -570 {lab=vdd}
+N -400 -570 -420 -570 {lab=vdd}
+N -420 -510 -420 -370 {lab=evaluate}
+N -420 -370 -420 -210 {lab=evaluate}
+N -420 -370 -360 -370 {lab=evaluate}
+N -420 -150 -420 -60 {lab=vss}
+N -420 -180 -400 -180 {lab=vss}
+N -400 -180 -400 -150 {lab=vss}
+N -400 -150 -420 -150 {lab=vss}
 T {input pair m3, m4: 3 um2, 3.2 mv pair sigma. a larger pair shares more triode channel charge onto dp at each strobe, so the latch share grows} -250 -40 0 0 0.2 0.2 {}
 T {latch nmos m5, m6: 1.5 um2, input-referred about 0.45 of its mismatch. latch pmos m7, m8: 0.375 um2, about 0.1} -250 -25 0 0 0.2 0.2 {}
 T {precharge, fast enough and small} -300 -470 0 0 0.2 0.2 {}
@@ -181,11 +219,15 @@ T {22 kohm and 0.3 pf: kickback stays common mode} -250 -225 0 0 0.2 0.2 {}
 T {weak pull-up, trips near 0.3 v} 700 -620 0 0 0.2 0.2 {}
 T {nor latch} 1100 -620 0 0 0.2 0.2 {}
 T {10 ff load and wire} 1620 -620 0 0 0.2 0.2 {}
-T {strobe route} -250 -560 0 0 0.2 0.2 {}
+T {strobe route} -720 -330 0 0 0.2 0.2 {}
+T {strobe buffer: the clock driver's slow strobe edge} -700 -620 0 0 0.2 0.2 {}
+T {turned the switch and precharge thresholds into} -700 -605 0 0 0.2 0.2 {}
+T {a skew between the sides, 2.2 times the offset} -700 -590 0 0 0.2 0.2 {}
+T {evaluate route} -350 -330 0 0 0.2 0.2 {}
 T {routes from the tap and vref} 560 -110 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -180 0 0 {name=p1 lab=inp}
 C {ipin.sym} 600 -180 0 1 {name=p2 lab=inn}
-C {ipin.sym} -300 -600 0 0 {name=p3 lab=strobe}
+C {ipin.sym} -680 -370 0 0 {name=p3 lab=strobe}
 C {opin.sym} 1820 -370 0 0 {name=p4 lab=out}
 C {iopin.sym} -300 -640 0 1 {name=p5 lab=vdd}
 C {iopin.sym} -300 -60 0 1 {name=p6 lab=vss}
@@ -208,14 +250,14 @@ C {lab_pin.sym} 340 -420 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 100 -300 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 -300 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 -330 1 0 {name=l5 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 200 -545 3 0 {name=l6 sig_type=std_logic lab=strobe}
-C {lab_pin.sym} 200 -400 3 0 {name=l7 sig_type=std_logic lab=strobe}
-C {lab_pin.sym} -80 -540 0 0 {name=l8 sig_type=std_logic lab=strobe}
-C {lab_pin.sym} -200 -390 0 0 {name=l9 sig_type=std_logic lab=strobe}
-C {lab_pin.sym} 20 -300 0 0 {name=l10 sig_type=std_logic lab=strobe}
-C {lab_pin.sym} 480 -540 0 1 {name=l11 sig_type=std_logic lab=strobe}
-C {lab_pin.sym} 600 -390 0 1 {name=l12 sig_type=std_logic lab=strobe}
-C {lab_pin.sym} 380 -300 0 1 {name=l13 sig_type=std_logic lab=strobe}
+C {lab_pin.sym} 200 -545 3 0 {name=l6 sig_type=std_logic lab=evaluate}
+C {lab_pin.sym} 200 -400 3 0 {name=l7 sig_type=std_logic lab=evaluate}
+C {lab_pin.sym} -80 -540 0 0 {name=l8 sig_type=std_logic lab=evaluate}
+C {lab_pin.sym} -200 -390 0 0 {name=l9 sig_type=std_logic lab=evaluate}
+C {lab_pin.sym} 20 -300 0 0 {name=l10 sig_type=std_logic lab=evaluate}
+C {lab_pin.sym} 480 -540 0 1 {name=l11 sig_type=std_logic lab=evaluate}
+C {lab_pin.sym} 600 -390 0 1 {name=l12 sig_type=std_logic lab=evaluate}
+C {lab_pin.sym} 380 -300 0 1 {name=l13 sig_type=std_logic lab=evaluate}
 C {lab_pin.sym} 80 -510 0 1 {name=l14 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 320 -510 0 0 {name=l15 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 80 -360 0 1 {name=l16 sig_type=std_logic lab=dp}
@@ -266,4 +308,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -560 0 0 {name=M27 l=0.13u w=0.6u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -180 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 -370 0 0 {name=l42 sig_type=std_logic lab=qb}
 C {sg13g2_pr/cap_cpara.sym} 1780 -340 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -260 -570 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -640 -340 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -560 -540 0 0 {name=M29 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -560 -180 0 0 {name=M30 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 -540 0 0 {name=M31 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -440 -180 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -360 -370 0 1 {name=l43 sig_type=std_logic lab=evaluate}
+C {sg13g2_pr/cap_cpara.sym} -360 -340 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} -360 -310 1 0 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -480 -370 0 1 {name=l45 sig_type=std_logic lab=strobe_b}
