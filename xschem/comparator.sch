@@ -220,9 +220,9 @@ T {weak pull-up, trips near 0.3 v} 700 -620 0 0 0.2 0.2 {}
 T {nor latch} 1100 -620 0 0 0.2 0.2 {}
 T {10 ff load and wire} 1620 -620 0 0 0.2 0.2 {}
 T {strobe route} -720 -330 0 0 0.2 0.2 {}
-T {strobe buffer: the clock driver's slow strobe edge} -700 -620 0 0 0.2 0.2 {}
-T {turned the switch and precharge thresholds into} -700 -605 0 0 0.2 0.2 {}
-T {a skew between the sides, 2.2 times the offset} -700 -590 0 0 0.2 0.2 {}
+T {strobe buffer, 0.11 ns edge. over the driver's 1.3 ns} -700 -620 0 0 0.2 0.2 {}
+T {edge the switch and precharge thresholds skewed the} -700 -605 0 0 0.2 0.2 {}
+T {two sides and doubled the offset in the loop} -700 -590 0 0 0.2 0.2 {}
 T {evaluate route} -350 -330 0 0 0.2 0.2 {}
 T {routes from the tap and vref} 560 -110 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -180 0 0 {name=p1 lab=inp}
