@@ -319,3 +319,33 @@ the capture of en sound. The release came 225.5 to 300 ns after PD fell.
      - low
      - Corrected with the figures of the CI run after the change.
      - signoff/pending
+
+Review of the drawn core
+------------------------
+
+The project with its drawn core was run whole on a clean clone, and held-out cases of power-down
+pulses, stopped and skewed clocks, load steps and full-load wake-up were run at fast_hot, slow_hot
+and slow_cold. Each finding has its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - D3
+     - The mismatch run at tt and 10 uA reaches 2.542 V, 8 mV inside the window, with the mean
+       22 mV above 2.40 V. With mismatch in the comparator alone the average spreads by 36.8 mV
+       (sigma) at VOUT, while the offset row's 4.11 mV predicts 16.5 mV. Each sample starts from
+       the nominal tap and runs 1.3 us against the divider's 5 us.
+     - medium
+     - The clock driver's strobe rose in 1.33 ns, so the mismatch of the comparator's clock switches
+       and precharge devices became a skew between its sides, which the offset bench's kit-buffer
+       strobe hid. The comparator buffers its strobe (0.11 ns edge). The offset bench is strobed
+       by the clock driver and takes its tap from the divider. The divider's trip moved from 2.395
+       to 2.378 V to centre the average, and the settled state leaves the tap and the divider to
+       each sample's operating point.
+     - regulation_mismatch; offset bench (row comparator_offset); divider bench (vtrip_v)

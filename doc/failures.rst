@@ -413,3 +413,101 @@ Layout fault no longer built
 Once ``make layout`` also wrote the merged extraction through ``signoff extract``, the planted p-well
 tie fault broke the build itself (its LVS fails inside the build), which signoff counts as no catch.
 The fault's build now makes only the layout and the LVS netlist, and LVS catches it.
+
+Comparator offset doubled by the strobe edge
+--------------------------------------------
+
+The 30-sample mismatch run at tt and 10 uA gave 2.303 to 2.542 V (mean +- 3 sigma), with the mean
+22 mV above 2.40 V. With mismatch left on in the comparator alone the 1 us average spread by 36.8 mV
+(sigma) at VOUT, while the offset row's 4.11 mV at the input predicts 16.5 mV.
+
+Hand-run copies of the tt 10 uA regulation deck (the controller replaced by one sg13g2_nor2_1 making
+en, no mismatch) put a 10 mV source in series with the gate of one comparator device at a time,
+and the threshold was read from the loop's own decisions: the difference at the input pair's gates
+between the highest decision that came out low and the lowest that came out high. The same shifts
+were run in the offset bench, first with its kit-buffer strobe, then with the strobe from the clock
+driver. The table gives the threshold's shift for each millivolt of gate shift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - threshold sigma
+     - offset bench, kit buffer strobe
+     - loop
+     - offset bench, clock driver strobe
+   * - input pair (M3)
+     - 2.25 mV
+     - 1.00
+     - 1.00
+     - 1.00
+   * - clock switch (M1)
+     - 5.4 mV
+     - 0.05
+     - 0.84
+     - 0.90
+   * - latch NMOS (M5)
+     - 3.2 mV
+     - 0.40
+     - 0.73
+     - 0.70
+   * - latch PMOS (M7)
+     - 3.6 mV
+     - 0.10
+     - 0.19
+     -
+   * - precharge of lp (M9)
+     - 11.1 mV
+     - 0
+     - 0.19
+     - 0.20
+   * - precharge of dp (M11)
+     - 11.1 mV
+     - 0
+     -
+     - 0.30
+
+With the loop's factors (M11's from the offset bench with the clock driver's strobe) and the kit's
+threshold sigmas, both sides give about 9.7 mV at the input. Shifting the input pair by 4 mV either
+way moved the loop's average by 3.5 mV per millivolt, so the loop adds no gain of its own, and the
+9.7 mV make about 34 mV at VOUT against the 36.8 mV of the mismatch run. The clock driver's strobe
+is a static xor with two 0.4 um PMOS in series, and it rose in 1.33 ns (10 to 90%) into the
+comparator's clock switches and precharge devices. Over such an edge each side's clock switch turns
+on, and its precharge devices turn off, at their own threshold, so their mismatch becomes a skew
+between the sides, which the latch takes as input. The offset bench drove its strobe from a kit
+buffer with 200 ps edges and could not see it.
+
+The comparator now buffers its strobe in two inverters (0.3/0.15 um, then 2/1 um). The clock
+switches and precharge devices hang on the buffered node (evaluate), which rises in 0.11 ns, and
+the xor drives one small gate, so its own edge is 0.56 ns. In the same loop the shifts of M1, M5,
+M9 and M11 moved the threshold by 0.07, 0.44, 0 and 0 per millivolt. The comparator bench gives
+2.68 and 3.68 ns at 1 mV and 50 uV at tt, 3.99 and 5.22 ns at slow_cold and 2.75 and 3.64 ns at
+fast_hot (2.57 and 3.59, 3.99 and 5.30, 2.56 and 3.39 ns before). The buffer takes the strobe's load
+off the clock driver, whose standby share fell from 4.52 to 3.52 uA, while the comparator's rose
+from 2.63 to 4.18 uA, so the macro's standby current went from 7.82 to 8.36 uA.
+
+The offset bench now measures the decision that the loop uses. Its strobe comes from the clock
+driver, and its tap from the divider, driven by a VOUT ramp, so the kickback acts on the tap's own
+impedance and capacitance (the old bench used a 100 kOhm source). The ramp steps the tap by 1 mV a
+decision over +-20 mV. Each sample takes 42 CPU seconds against 24 before. On the new comparator it
+gives 4.95 mV (sigma of 30 samples), close to the 5 mV of its row.
+
+The loop's average sits above the trip because VOUT droops to the trip and each packet then lifts
+it by about 75 mV at tt. The decision that follows a packet sees only part of it through the
+comparator's 22 kOhm and 0.3 pF input filter, so a droop often draws two packets. At 10 uA the
+average sat 23 mV above the 2.395 V trip. The upper leg's segments are now 59.65 um instead of
+60.25 um, and its MIM 25.90 um square instead of 25.77 um so that the legs' RC products stay equal.
+The trip is 2.378 V at tt (divider bench), and the divider draws 0.414 uA at fast_hot.
+
+The settled state fixed the tap at its nominal value, and each sample ran 1.3 us against the
+divider's time constant of about 5 us, so only about a quarter of a sample's resistor-ratio error
+showed. scripts/settled_ic.py now leaves the tap, the divider's inner nodes and the comparator's
+filtered tap out of bench/settled.ic, and each sample's operating point sets them from its own
+resistor ratio.
+
+After these changes the 30-sample mismatch run at tt and 10 uA gave a mean of 2.405 V and a sigma of
+18.3 mV, so mean +- 3 sigma is 2.350 to 2.460 V, and the samples spread from 2.357 to 2.437 V. The
+offset row's 4.95 mV times the divider's ratio of 3.96 predicts 19.6 mV. The nominal run gave
+2.398 V with one packet for each droop and 81 mV of ripple. Samples whose threshold lies above the
+part of a packet that the filter passes by the next strobe still draw two packets, with up to
+139 mV of ripple.
