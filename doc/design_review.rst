@@ -355,6 +355,19 @@ and slow_cold. All of those passed.
        controller.
      - signoff run on the pump core's configuration (row pump_output on the extracted core, 57.65,
        31.23 and 89.13 uA after the change)
+   * - D3
+     - The mismatch run at tt and 10 uA reaches 2.542 V, 8 mV inside the window, with the mean
+       22 mV above 2.40 V. With mismatch in the comparator alone the average spreads by 36.8 mV
+       (sigma) at VOUT, while the offset row's 4.11 mV predicts 16.5 mV. Each sample starts from
+       the nominal tap and runs 1.3 us against the divider's 5 us.
+     - medium
+     - The clock driver's strobe rose in 1.33 ns, so the mismatch of the comparator's clock switches
+       and precharge devices became a skew between its sides, which the offset bench's kit-buffer
+       strobe hid. The comparator buffers its strobe (0.11 ns edge). The offset bench is strobed
+       by the clock driver and takes its tap from the divider. The divider's trip moved from 2.395
+       to 2.378 V to centre the average, and the settled state leaves the tap and the divider to
+       each sample's operating point.
+     - regulation_mismatch; offset bench (row comparator_offset); divider bench (vtrip_v)
    * - D4
      - A floating deep n-well passes LVS, because Magic's SG13G2 rules extract no isolbox, and the
        tie of each isolation to its stage output was checked only by reading the layout script.
