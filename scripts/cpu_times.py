@@ -27,6 +27,7 @@ def bench_of(log, top):
 def main():
     top = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
     seconds, runs, missing, long_runs = defaultdict(float), defaultdict(int), [], []
+    fault_missing = []
     configs = defaultdict(float)
     # only the sign-off runs of each configuration, not the single-bench runs of signoff sim
     logs = [log for name in PATTERNS for log in top.glob(f"*/**/{name}")
@@ -34,10 +35,11 @@ def main():
     logs = [log for log in logs if log.name != "command.log" or log.parent.parent.name == "model"]
     for log in sorted(logs):
         found = re.findall(PATTERNS[log.name], log.read_text(errors="replace"), flags=re.M)
-        if not found:
-            missing.append(str(log))
-            continue
         config, bench = bench_of(log, top)
+        if not found:
+            # a planted fault may stop its run, which is how it is caught
+            (fault_missing if "/fault" in bench else missing).append(str(log))
+            continue
         value = float(found[-1])
         seconds[bench] += value
         runs[bench] += 1
@@ -62,6 +64,8 @@ def main():
         print(f"  {folder}: {value:.0f} s")
     for log in missing:
         print(f"no CPU time in {log}")
+    for log in fault_missing:
+        print(f"no CPU time in {log} (a planted fault's run)")
     return 1 if missing else 0
 
 
