@@ -21,6 +21,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata pdpulse.txt v(vout) v(ready) v(pd)
-rusage time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 .end

@@ -22,6 +22,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata regulation.txt v(vout) v(xdut.p1) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.a2) v(xdut.xpump.b2) v(xdut.xpump.a3) v(xdut.xpump.b3) v(xdut.xpump.v1) v(xdut.xpump.v2) v(xdut.xpump.w1) v(xdut.xpump.w2) v(xdut.xpump.w3)
-rusage time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 .end

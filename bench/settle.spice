@@ -18,6 +18,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt all
-rusage time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 .end

@@ -36,6 +36,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata standby.txt v(vout) v(xdut.p1) i(vdd) i(vclock) i(vpump) i(vcompare) i(vpark) i(vcontrol) i(vdivide)
-rusage time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 .end

@@ -96,8 +96,11 @@ def main(argv=None):
         return 1
     try:
         devices = write_deck(arguments.deck, header, cells, folder)
+        before = os.times()
         with open(folder / "stress.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", "stress.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        after = os.times()
+        print(f"cpu_s = {after.children_user + after.children_system - before.children_user - before.children_system:.2f}")
         text = (folder / "stress.log").read_text(errors="replace")
         if done.returncode or ERRORS.search(text):
             raise MeasureError(f"ngspice failed; see {folder / 'stress.log'}")

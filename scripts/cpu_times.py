@@ -9,10 +9,13 @@ from pathlib import Path
 BUDGET_S = 5500
 RUN_LIMIT_S = 1200
 
-# ngspice prints 'Total analysis time' through '.options acct' or through 'rusage time'; the model
-# bench prints the CPU time of its own ngspice runs as cpu_s.
-ANALYSIS = r"Total analysis time \(seconds\) = ([\d.eE+-]+)"
-PATTERNS = {"run.log": ANALYSIS, "stress.log": ANALYSIS, "command.log": r"^cpu_s = ([\d.eE+-]+)"}
+# The whole-macro decks print their ngspice process's CPU seconds as cpu_s (scripts/ngspice_cpu.py),
+# and the stress and model benches print those of their own ngspice runs. The block benches are
+# batch decks, whose measures need ngspice's batch mode, so only ngspice's 'Total analysis time'
+# stands for them: elapsed time, which overstates CPU time where runs share a core, and is marked so.
+CPU = r"^cpu_s = ([\d.eE+-]+)"
+ELAPSED = r"Total analysis time \(seconds\) = ([\d.eE+-]+)"
+PATTERNS = {"run.log": CPU, "command.log": CPU}
 
 
 def bench_of(log, top):
@@ -32,10 +35,15 @@ def main():
     # only the sign-off runs of each configuration, not the single-bench runs of signoff sim
     logs = [log for name in PATTERNS for log in top.glob(f"*/**/{name}")
             if "." not in log.relative_to(top).parts[0] and "spec" in log.relative_to(top).parts]
-    logs = [log for log in logs if log.name != "command.log" or log.parent.parent.name == "model"]
+    logs = [log for log in logs if log.name != "command.log" or log.parent.parent.name in ("model", "stress")]
     for log in sorted(logs):
-        found = re.findall(PATTERNS[log.name], log.read_text(errors="replace"), flags=re.M)
+        text = log.read_text(errors="replace")
+        found = re.findall(PATTERNS[log.name], text, flags=re.M)
         config, bench = bench_of(log, top)
+        if not found and log.name == "run.log":
+            found = re.findall(ELAPSED, text)
+            if found:
+                bench += " (elapsed)"
         if not found:
             # a planted fault may stop its run, which is how it is caught
             (fault_missing if "/fault" in bench else missing).append(str(log))
