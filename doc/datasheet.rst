@@ -89,10 +89,14 @@ high, MIM low) and fast_hot (ff, 1.32 V, 85 C, rhigh low, MIM high), with the ki
 Electrical characteristics
 --------------------------
 
-The figures come from one CI run (``.ci/run`` on a clean clone of commit 754b884, ``signoff run`` on
-both configurations, 46.3 minutes). The pump core in every whole-macro row and in the pump bench is
-Magic's extraction of the drawn core; the clock driver, comparator, divider, park switch and
-controller are simulated from their schematics.
+The figures come from one run of the project's test command (``make check`` on a clean clone of
+commit 07ecf29, ``signoff run`` on both configurations), except the no-load regulation figures, whose
+runs were lengthened from 9 to 11 us after it. Those come from ``signoff sim signoff/medboost.toml regulation --corner slow_cold --at iload=0`` of commit 07fa4a9 at slow_cold, and from the 9 us runs of that ``make check`` at tt and fast_hot. The pump core in every
+whole-macro row and in the pump bench is Magic's extraction of the drawn core; the clock driver,
+comparator, divider and park switch are simulated from their schematics. The controller's clock gate
+and the gates that drive en, hold and the clock gate's enable are kit-cell transistors in every
+whole-macro run, and its four registers and their next-state logic run in Icarus inside ngspice
+(d_cosim) from the same synthesised netlist, with their Liberty leakage added to the supply figures.
 
 .. list-table::
    :header-rows: 1
@@ -112,37 +116,37 @@ controller are simulated from their schematics.
      - wakeup
    * - VOUT averaged over 1 us from 1 us after READY, 10 uA
      - 2.25 to 2.55 V
-     - 2.426 V
-     - 2.415 V
-     - 2.421 V
+     - 2.407 V
+     - 2.394 V
+     - 2.403 V
      - wakeup
    * - ripple, 10 uA
      - 200 mV
-     - 130 mV
-     - 86 mV
+     - 126 mV
+     - 85 mV
      - 114 mV
      - wakeup
    * - lowest and highest 1 us average, no load
      - 2.25 to 2.55 V
-     - 2.399 to 2.469 V
-     - 2.398 to 2.457 V
-     - 2.402 to 2.488 V
+     - 2.383 to 2.450 V
+     - 2.382 to 2.454 V
+     - 2.386 to 2.467 V
      - regulation
    * - 1 us average, 10 uA
      - 2.25 to 2.55 V
-     - 2.418 V
-     - 2.405 V
-     - 2.425 V
+     - 2.398 V
+     - 2.392 V
+     - 2.414 V
      - regulation
    * - 1 us average, 20 uA
      - 2.25 to 2.55 V
-     - 2.415 V
-     - 2.392 V
-     - 2.413 V
+     - 2.396 V
+     - 2.371 V
+     - 2.398 V
      - regulation
    * - mismatch, mean -3 to +3 sigma of 30 samples, 10 uA
      - 2.25 to 2.55 V
-     - 2.303 to 2.542 V (mean 2.422 V, sigma 40 mV)
+     - 2.350 to 2.460 V (mean 2.405 V, sigma 18.3 mV)
      -
      -
      - regulation
@@ -154,43 +158,43 @@ controller are simulated from their schematics.
      - regulation
    * - switch well forward bias in regulation, 0 and 20 uA
      - 400 mV
-     - 277 mV
-     - 216 mV
-     - 368 mV
+     - 274 mV
+     - 200 mV
+     - 359 mV
      - regulation
    * - switch well forward bias flat out, VOUT 1.5 to 2.4 V
      - 400 mV
      - 243 mV
-     - 198 mV
+     - 197 mV
      - 317 mV
-     - pump
+     - pump (pump_core configuration)
    * - standby current, 100 nA load
      - 10 uA
-     - 7.82 uA
+     - 8.36 uA
      -
      -
      - standby
    * - power-down current, with the controller's Liberty leakage
      - 1 uA
-     - 0.075 uA
-     - 0.078 uA
-     - 0.377 uA
+     - 0.073 uA
+     - 0.077 uA
+     - 0.268 uA
      - powerdown
    * - largest voltage across a device's terminals
      - 3.3 V
      - 2.60 V
-     - 2.58 V
-     - 2.63 V
+     - 2.54 V
+     - 2.62 V
      - stress
    * - highest VOUT after a PD pulse of 2 ns, 10 ns or 500 ns, 10 uA
      - 2.65 V
-     - 2.494 V
-     - 2.447 V
-     - 2.469 V
+     - 2.470 V
+     - 2.429 V
+     - 2.454 V
      - pdpulse
    * - back within 2.15 to 2.65 V after a PD pulse
      - 4 us
-     - 0.731 us
+     - 0.708 us
      - 1.233 us
      - 0.505 us
      - pdpulse
@@ -202,27 +206,27 @@ controller are simulated from their schematics.
      - efficiency
    * - flat-out output current, VOUT held at 2.4 V
      - 20.5 uA
-     - 57.7 uA
+     - 57.6 uA
      - 31.2 uA
-     - 89.1 uA
+     - 89.0 uA
      - pump (pump_core configuration)
    * - comparator decision, 1 mV and 50 uV
      - 25 ns
-     - 2.57, 3.59 ns
-     - 3.99, 5.30 ns
-     - 2.56, 3.39 ns
+     - 2.68, 3.68 ns
+     - 3.99, 5.22 ns
+     - 2.75, 3.64 ns
      - comparator (schematic)
-   * - comparator offset, sigma of 30 samples
+   * - comparator offset, sigma of 30 samples, strobed and fed as in the loop
      - 5 mV
-     - 4.11 mV
+     - 4.95 mV
      -
      -
      - offset (schematic)
    * - divider current at 2.55 V
      - 0.5 uA
-     - 0.269 uA
-     - 0.202 uA
-     - 0.411 uA
+     - 0.271 uA
+     - 0.204 uA
+     - 0.414 uA
      - divider (schematic)
    * - model's wake-up against the transistors'
      - 15% (tt)
@@ -231,15 +235,19 @@ controller are simulated from their schematics.
      - 4.18%
      - model (tt); model against wakeup
 
-The standby current divides into clock driver 4.52 uA, comparator 2.63 uA, pump input 0.43 uA and
-controller 0.24 uA, and the divider draws 0.26 uA from VOUT. In the first packets of a wake-up the
+The standby current divides into clock driver 3.52 uA, comparator 4.18 uA, pump input 0.41 uA and
+controller 0.24 uA (its clock gate and gates on transistors, plus 0.0024 uA of Liberty leakage for
+its registers), and the divider draws 0.26 uA from VOUT. In the first packets of a wake-up the
 switch wells see up to 405, 361 and 471 mV of forward bias at tt, slow_cold and fast_hot (wakeup
-bench, printed without a limit, since the specification's row covers flat out and regulation), and
+bench, printed without a limit, since the specification's row covers flat out and regulation; 405.2,
+360.7 and 470.7 mV in the run above), and
 517 to 580 mV on the schematic core in hand-run copies of those decks (the extraction lacks the
 schematic's estimated isolation junctions; doc/failures.rst, "Isolation box stops the transient").
-Sweeps of load, supply, temperature and PD pulse length on transistors are in doc/sweeps.rst, last
-made on commit 1826f31, before the controller's release count and the 0.2 ns step cap changed.
-Neither change moved the 1 us average of a tt regulation run at 10 uA by more than 0.1 mV.
+Sweeps of load, supply, temperature and PD pulse length on transistors are in doc/sweeps.rst, and
+the crossings in doc/crossings.rst, last made on commit 1826f31. They were not made again after the
+comparator's strobe buffer and the divider's lower trip, which moved the regulated averages by 11 to
+20 mV (doc/failures.rst, "Figures before and after the cost cuts and the repairs"), so their
+averages sit that much above the figures here.
 
 Noise
 -----
@@ -339,9 +347,11 @@ Stopped clock
 Verification status
 -------------------
 
-Every row of the specification's table holds at the three corners in that CI run, and the mismatch
-row holds over its 30 samples; signoff's verdict on the macro's configuration is SIGNOFF PASS. The
-parts of the specification that are not met (among them CI's 30-minute aim) and the checks that
-signoff can't make on this design are listed with their reasons in signoff/pending.
+Every row of the specification's table holds at the three corners in the runs above, and the
+mismatch row holds over its 30 samples. In the ``make check`` run of 07ecf29 the row packets per droop
+had no figure at slow_cold, because the no-load run was too short for its first packet; with the
+runs lengthened, the slow_cold no-load run drew one packet for its droop (``signoff sim`` above). The parts of the specification that are not met (among them CI's CPU
+time) and the checks that signoff can't make on this design are listed with their reasons in
+signoff/pending.
 The design failures and their fixes are in doc/failures.rst and the design reviews in
 doc/design_review.rst.

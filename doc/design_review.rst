@@ -337,6 +337,21 @@ and slow_cold. All of those passed.
      - severity
      - fix, or reason for none
      - test or run
+   * - D1
+     - CI spends 19,580 to 34,808 CPU seconds in ngspice (46 to 80 minutes on 8 cores), three to five
+       hours on 2 cores against CI's two hours. The controller's 198 kit-cell transistors take 58%
+       of a tt regulation run, the 0.2 ns step cap about 9%.
+     - high
+     - The controller's four registers and their next-state logic run in Icarus through d_cosim,
+       from the synthesised netlist; the clock gate and the gates that drive en, hold and the clock
+       gate's enable stay kit-cell transistors. trtol stays at ngspice's default, which XSPICE would
+       lower to 1. The step cap is set once (bench/macro.spice). The pump rows run once per corner
+       and output voltage, in the pump core's configuration, on the merged extraction. Breakpoints
+       across the strobe in place of the cap were tried and stopped a run, so the cap stays 0.2 ns.
+       The stress bench keeps every segment (N4). The two configurations now use about 14,700 CPU seconds, 2.7 times the 5,500 of medboost's share, with no run over 20 CPU minutes; ci_time stays pending.
+     - CPU log per bench and configuration in CI (scripts/cpu_times.py, printed by ``make check``)
+       against 5,500 CPU seconds and 20 CPU minutes a run; one CI run on 2 cores
+       (``taskset -c 0,1 bash .ci/run``); row ci_time in signoff/pending
    * - D2
      - The pump core's row pump_output stood on the pending list as a figure that signoff could not
        judge on the drawn core. The configuration, not the tool, was the cause. It listed the clock
@@ -381,3 +396,57 @@ and slow_cold. All of those passed.
      - ``make layout`` (isolation_ties); tests/test_isolation_ties.py draws the core and its
        planted copy (tests/faults/pump_core_isolation_float.patch) in a temporary folder and
        requires the check to pass on the first and fail on the second
+   * - D5
+     - The wake-up's first packet at fast_hot forward biases an n-well junction by 471 mV for 0.4 ns
+       (405 mV at tt). No row reads it.
+     - low
+     - None needed at that length: the bipolar bench's injection at 400 mV is picoamperes. The
+       datasheet states the figure beside the regulation and flat-out rows.
+     - wakeup bench, printed vfwd_mv (405.2, 360.7 and 470.7 mV at tt, slow_cold and fast_hot)
+
+Review of the cost plan
+-----------------------
+
+The plan's sections on the cost of the proof and on the negative-rail twin were read by a reviewer
+who had no part in them. N1 and N2 concern the twin's divider and are not built here. The findings
+on the cost plan follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - N3
+     - 8,000 plus 6,000 CPU seconds of ngspice is 117 minutes on 2 cores before the build, flow,
+       layout checks and tests, and the twin, with the same controller and rows, costs about what
+       medboost does.
+     - high
+     - One budget for both macros, 11,000 CPU seconds, half each, and no run over 20 CPU minutes.
+       The twin is built only once medboost's 5,500 is shown. medboost's share stands at about 14,700 CPU seconds against 5,500, so the twin is not started (row medneg in signoff/pending).
+     - CPU log per bench in CI's output (``make check``), and one CI run on 2 cores
+   * - N4
+     - Taking the stress figure from other runs would drop the only no-load wake-up, power-down
+       entry and PD pulses of 0.5 to 10 us in CI, and with them the check of the divider's state
+       after a power-down.
+     - high
+     - The stress bench keeps all its segments (no-load wake-up, regulation, PD pulses of 0.5, 2 and
+       10 us, the last from regulation with its park). Its cost came down with the co-simulated
+       controller alone.
+     - stress row and park_entry at every corner (stress bench)
+   * - N5
+     - The controller run in Icarus would leave the race between en's capture and the next decision
+       timed by a bench delay rather than by kit cells at fast_hot, and would take the controller's
+       switching out of the standby figure.
+     - medium
+     - Only the four registers and the cells whose outputs reach nothing but them run in Icarus.
+       The clock gate (sg13g2_lgcp_1), the nor2 that makes en, the nand3b that makes hold and the
+       inverter on READY stay kit-cell transistors, so en is timed by real cells against the clock
+       driver's capture and the clock gate still switches on transistors in standby. The registers
+       are gated off in regulation; their Liberty leakage is added to the standby, efficiency and
+       power-down figures, which print it (ileak_liberty_ua).
+     - tests/test_cells_to_spice.py (the split); standby row (8.356 uA at tt, 0.0024 uA of it the registers' Liberty leakage); packet_per_droop at
+       fast_hot

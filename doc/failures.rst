@@ -215,6 +215,101 @@ and the layout checks. Fewer samples or corners, shorter runs, looser tolerances
 simulated as logic instead of kit-cell transistors would each weaken a row or depart from the plan,
 so the aim is left open in signoff/pending.
 
+Where CI's ngspice time goes
+----------------------------
+
+Before any cut, the CI run of commit 754b884 logged 19,580 seconds of ngspice for the macro's two
+configurations. Per bench, with the simulated time of its runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - simulated time
+     - seconds
+     - seconds per simulated us
+   * - regulation, no load
+     - 3
+     - 27 us
+     - about 2,100
+     - 79
+   * - regulation, 10 and 20 uA, and the 30 mismatch samples
+     - 36
+     - 47 us
+     - about 4,400
+     - 94
+   * - stress
+     - 3
+     - 58.5 us
+     - 3,640
+     - 62
+   * - pdpulse
+     - 9
+     - 26 us
+     - 2,753
+     - 106
+   * - wakeup
+     - 3
+     - 15 us
+     - 1,588
+     - 106
+   * - standby
+     - 1
+     - 12 us
+     - 1,096
+     - 91
+   * - powerdown
+     - 3
+     - 9 us
+     - 399
+     - 44
+   * - efficiency
+     - 1
+     - 3 us
+     - 313
+     - 104
+   * - model (tt wake-up and block runs)
+     - 3
+     -
+     - 470
+     -
+   * - pump (macro's and pump core's configurations)
+     - 12
+     - 18 us
+     - 1,810
+     - 101
+   * - offset, comparator, divider
+     - 39
+     -
+     - 1,012
+     -
+
+The no-load split of regulation is estimated from the run of e315b79 below, where the three no-load
+runs took 33% of the bench. A time point costs about the same in every whole-macro run. A hand-run
+1.2 us tt wake-up (co-simulated controller) took 29,196 Newton iterations over 7,905 time points, of
+which 1,823 were rejected, so 3.7 iterations a point, and 91% of its analysis time went to loading
+the matrix, that is to the kit's PSP and r3_cmc device models. Factoring and solving took 5%, and
+KLU in place of Sparse 1.3 saved 3%. Between CLK edges the step sat at the 0.2 ns cap, about 5,000
+points per microsecond, so a power-down stretch costs half as much as regulation (powerdown, 44 s/us)
+rather than next to nothing. With the controller's registers co-simulated, the clock driver's 94
+transistors are half of the roughly 190 left in a whole-macro run.
+
+These seconds are ngspice's 'Total analysis time', which is elapsed time, not CPU time: a tt
+power-down run that printed 70.3 s used 61.4 s of user and 0.7 s of system time on a loaded machine.
+Where the runs of the two configurations and ``make wakeup`` share the cores the log overstates the
+CPU time by up to the number of runs per core. The whole-macro decks and the stress bench now print
+their own ngspice process's CPU seconds (cpu_s, scripts/ngspice_cpu.py), which scripts/cpu_times.py
+sums. The block benches (offset, comparator, divider, pump) are batch decks: in a control section
+their measures that refer to other measures came out empty, so they still print only the elapsed
+figure, and the log marks them so.
+
+A run of the macro's configuration on a clean clone of e315b79 (``signoff run -j 3``, on this
+machine while other runs shared it, so its seconds are high) gave the same split: regulation 9,050 s
+over 39 runs (no load 985 to 1,010 s each, mismatch samples 169 s on average), wakeup 1,747 s,
+powerdown 516 s, and, from ``signoff sim`` of the same tree, stress 1,428 and 1,506 s at tt and
+slow_cold and standby 1,272 s, each over 20 minutes.
+
 Drawn core: guard rings and gate vias
 -------------------------------------
 
@@ -537,9 +632,113 @@ showed. scripts/settled_ic.py now leaves the tap, the divider's inner nodes and 
 filtered tap out of bench/settled.ic, and each sample's operating point sets them from its own
 resistor ratio.
 
-After these changes the 30-sample mismatch run at tt and 10 uA gave a mean of 2.405 V and a sigma of
+After these changes the 30-sample mismatch run at tt and 10 uA (``signoff sim signoff/medboost.toml
+regulation --samples 30``, with the controller still on kit-cell transistors) gave a mean of 2.405 V and a sigma of
 18.3 mV, so mean +- 3 sigma is 2.350 to 2.460 V, and the samples spread from 2.357 to 2.437 V. The
 offset row's 4.95 mV times the divider's ratio of 3.96 predicts 19.6 mV. The nominal run gave
 2.398 V with one packet for each droop and 81 mV of ripple. Samples whose threshold lies above the
 part of a packet that the filter passes by the next strobe still draw two packets, with up to
 139 mV of ripple.
+
+Breakpoints at the strobe in place of the step cap
+--------------------------------------------------
+
+To let power-down and the quiet stretches run at a longer step, the 0.2 ns cap was raised to 1 ns
+and a bench source with no load placed breakpoints 8.5, 10, 11.5 and 13 ns after each CLK edge,
+across the strobe's onset (9.7 to 12.4 ns after ck on the clock bench). ngspice cuts the step after a
+breakpoint to a tenth of the gap to the next one. The three wake-up runs gave the same figures within
+2 mV and 2 ns (0.751, 1.3515 and 0.5508 us), in 317 to 332 s against 420 s, and a tt power-down run
+took 42 s. In the first whole run, though, the fast_hot no-load regulation run stopped with
+'timestep too small' at 1.8309 us, 10.9 ns after a CLK edge: after the breakpoint at 10 ns the step
+had doubled from 0.06 to 0.47 ns, and the next step into the strobe's onset diverged, as at the
+0.5 ns cap. Denser breakpoints cut every step after them to a tenth of their spacing, which costs
+more points across the onset than the cap does. The cap stays at 0.2 ns, set once in
+bench/macro.spice, and power-down runs keep their cost.
+
+Figures before and after the cost cuts and the repairs
+------------------------------------------------------
+
+Every figure that the benches print was compared run by run between a run of commit e315b79 (the
+macro's configuration, ``signoff run`` and ``signoff sim`` on a clean clone) and ``make check`` on a
+clean clone of 07ecf29, 424 figures in all outside the mismatch samples. The pdpulse runs of e315b79
+were not made, so their figures are compared with the datasheet's worst of each corner from the CI
+run of 754b884, which gave the same figures as e315b79. These moved by more than 2 mV, 2% or one
+count, grouped by cause:
+
+- The divider's trip, lowered from 2.395 to 2.378 V to centre the loop (Comparator offset doubled by
+  the strobe edge): every regulated average by 11 to 20 mV (tt 10 uA 2.4184 to 2.3982 V, slow_cold
+  20 uA 2.3915 to 2.3714 V, fast_hot no load 2.4024 to 2.488 V becoming 2.3857 to 2.467 V), VOUT
+  after READY (tt 2.4262 to 2.4066 V, slow_cold 2.4145 to 2.3941 V, fast_hot 2.4208 to 2.4027 V), the
+  wake-up and stress peaks (stress vout_peak by 8 to 70 mV, stress vmax at slow_cold 2.5814 to
+  2.5443 V), the pulse peaks (2.494, 2.447 and 2.469 V to 2.4698, 2.4292 and 2.4543 V), the divider's
+  vtrip figures, and the model's threshold (2.396 to 2.3784 V) and averages (2.4086 to 2.3926 V).
+- The comparator's strobe buffer: the comparator's supply current (tt 3.52 to 5.08 uA), its resolve
+  time at 1 mV (tt 2.574 to 2.684 ns, fast_hot 2.561 to 2.751 ns), the standby shares (clock driver
+  4.52 to 3.52 uA, comparator 2.63 to 4.18 uA, macro 7.824 to 8.356 uA), the strobe delay (model
+  10.07 to 9.84 ns, pump bench 9.71 to 9.45 ns at tt), the model's comparator delay (2.085 to
+  2.225 ns), and at tt and 10 uA one packet for each droop instead of two, so the ripple fell from
+  126.1 to 80.9 mV and burst_max from 2 to 1.
+- The co-simulated controller: power-down current at fast_hot 0.377 to 0.268 uA and at tt 0.0746 to
+  0.0725 uA, since the registers' transistors no longer leak in the simulation while their Liberty
+  leakage is still added (it had been counted twice), and the model bench's transistor wake-up
+  current 56.0 to 50.2 uA, since the registers' switching is no longer drawn from VDD.
+- The pump bench's ck load, one clock gate instead of four flip-flops: the idle supply (iddq) 4.05 to
+  2.89 uA at tt, and the packet's tail at the strobe (settle_pct) 9.6 to 10.4% at tt, since the
+  faster ck edge brings the strobe 0.26 ns earlier.
+- Each run's own tap at the start: the well junction figures of the no-load runs (tt 16.2 to
+  48.3 mV, fast_hot 22.2 to 50.9 mV, both under the 400 mV of the forward-bias rows), and the slow_cold
+  no-load run, which drew no packet in its 9 us (vfwd 216.0 to 31.0 mV, packets 1 to 0) until it was
+  lengthened to 11 us (No-load regulation too short for its packet, below).
+- The efficiency's window of whole skip periods, 2.350 to 2.225 us (the efficiency itself 41.9% in
+  both).
+
+Nothing else moved by more than 2 mV, 2% or one count. The mismatch row, the offset bench and the
+comparator's 50 uV case changed their benches or their design and are given in their own notes.
+
+No-load regulation too short for its packet
+-------------------------------------------
+
+With the trip at 2.378 V and each run's tap set by its operating point, the slow_cold no-load run
+(9 us) rose to 2.458 V in its first packets and then drooped at 9 mV/us without reaching the trip
+before its end, so it printed no burst and the row packet_per_droop had no figure at slow_cold
+(``make check`` on 07ecf29). The no-load runs now last 11 us, since the first droop ends at about
+9.2 us at slow_cold.
+
+CPU time over medboost's share of 5,500 seconds
+-----------------------------------------------
+
+Both macros' runs must fit in 11,000 CPU seconds of ngspice, which leaves 5,500 for medboost's two
+configurations with their planted faults. Three rounds of cuts were made and measured:
+
+1. The controller's registers in Icarus (Co-simulated registers, above): a tt 10 uA regulation run
+   fell from 150 to 196 s to 92.5 s with every figure the same, and the stress runs from 1,428 to
+   1,506 s to about 700 s each.
+2. The step cap replaced by breakpoints at the strobe (Breakpoints at the strobe in place of the step
+   cap): a run stopped, so the cap stays at 0.2 ns, now set once.
+3. The benches: the pump rows run once per corner and output voltage in the pump core's
+   configuration (9 runs instead of 12) on the merged extraction, and the CPU log reads CPU seconds
+   instead of ngspice's elapsed figure. The comparator's offset bench, which now needs the clock
+   driver for its strobe, went the other way (725 to 1,018 s).
+
+After the three rounds the two configurations use about 14,700 CPU seconds of ngspice with their
+faults (regulation about 5,500, stress 2,100, pdpulse 1,340, wakeup 1,100, pump core 1,080, offset
+1,020, model 600, faults 600, standby 660, the rest under 300 each), summed from the CPU seconds of
+the runs of ``make check`` on 07ecf29 and of later single runs of the same tree on a machine that
+other runs shared. No run takes 20 CPU minutes: the longest are the stress runs, at about 700 s, and
+the 11 us no-load regulation runs, at about 640 s. That is 2.7 times medboost's share, so the row
+ci_time stays in signoff/pending.
+
+Every whole-macro time point costs about the same: 3.7 Newton iterations of some 190 kit transistors,
+half of them the clock driver's, at about 10 ms a point on this machine, and about 5,000 points per
+simulated microsecond, set by the CLK edges, the phase edges, the strobe and the 0.2 ns cap between
+them. The rows need about 205 us of whole-macro simulation (30 mismatch samples and 6 loaded runs of
+1.3 us, 3 no-load runs of 11 us, 3 stress runs of 19.5 us, 9 pulse runs of 2.7 to 3.2 us, 3
+wake-ups of 5 us, 12 us of standby, 3 us of efficiency, 9 us of power-down and the model's tt
+wake-up), so at 40 to 60 CPU seconds per microsecond they cost 8,200 to 12,300 s before the block
+benches. Reaching 5,500 would need a third of that, which neither a looser tolerance nor shorter
+runs may give here: reltol stays at 1e-4, every row, corner and sample stays, and no run is shorter
+than its figure needs. What remains open is the step between edges (a cap that only acts while PD
+is low, or a strobe path whose onset the solver does not overshoot) and the clock driver's device
+count. The negative-rail twin, with the same clock driver, controller and rows but one pump stage,
+would cost about as much again, so the two macros together would take about twice the figure above,
+and CI on two cores would run past its two hours.

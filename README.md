@@ -46,31 +46,38 @@ The design rests on four points:
 ## Results
 
 doc/datasheet.rst is the reference manual, with every figure at the three corners and the curves. Its
-figures come from one CI run (`.ci/run` on a clean clone of commit 754b884, `signoff run` on both
-configurations) with the kit's models at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, rhigh high,
-MIM low) and fast_hot (ff, 1.32 V, 85 C, rhigh low, MIM high). The pump core is drawn, and every
-whole-macro row and the pump bench simulate Magic's extraction of it; the other blocks are simulated
-from their schematics.
+figures come from one run of the project's test command (`make check` on a clean clone of commit
+07ecf29, `signoff run` on both configurations) with the kit's models at tt (1.2 V, 27 C), slow_cold
+(ss, 1.08 V, 0 C, rhigh high, MIM low) and fast_hot (ff, 1.32 V, 85 C, rhigh low, MIM high); the
+no-load regulation run at slow_cold, lengthened after it, comes from `signoff sim` of commit 07fa4a9. The pump core is drawn, and every
+whole-macro row and the pump bench simulate Magic's extraction of it; the other analog blocks are
+simulated from their schematics. In every whole-macro run the controller's four registers and their
+next-state logic run in Icarus inside ngspice (d_cosim), from the same synthesised netlist, while
+its clock gate and the gates that drive en, hold and the clock gate's enable stay kit-cell
+transistors.
 
-| figure | limit | tt | slow_cold | fast_hot | bench of the CI run | netlist |
+| figure | limit | tt | slow_cold | fast_hot | bench | netlist |
 |---|---|---|---|---|---|---|
 | wake-up time, 10 uA | 4 us | 0.751 us | 1.352 us | 0.551 us | wakeup | extracted core |
-| VOUT 1 us after READY, 10 uA | 2.25 to 2.55 V | 2.426 V | 2.415 V | 2.421 V | wakeup | extracted core |
-| ripple, 10 uA | 200 mV | 130 mV | 86 mV | 114 mV | wakeup | extracted core |
-| 1 us averages, 0 to 20 uA | 2.25 to 2.55 V | 2.399 to 2.469 V | 2.392 to 2.457 V | 2.402 to 2.488 V | regulation | extracted core |
-| mismatch, mean -3 to +3 sigma, 10 uA | 2.25 to 2.55 V | 2.303 to 2.542 V | | | regulation | extracted core |
-| standby current, 100 nA load | 10 uA | 7.82 uA | | | standby | extracted core |
-| power-down current | 1 uA | 0.075 uA | 0.078 uA | 0.377 uA | powerdown | extracted core |
-| largest terminal voltage | 3.3 V | 2.60 V | 2.58 V | 2.63 V | stress | extracted core |
+| VOUT 1 us after READY, 10 uA | 2.25 to 2.55 V | 2.407 V | 2.394 V | 2.403 V | wakeup | extracted core |
+| ripple, 10 uA | 200 mV | 126 mV | 85 mV | 114 mV | wakeup | extracted core |
+| 1 us averages, 0 to 20 uA | 2.25 to 2.55 V | 2.383 to 2.450 V | 2.371 to 2.454 V | 2.386 to 2.467 V | regulation | extracted core |
+| mismatch, mean -3 to +3 sigma, 10 uA | 2.25 to 2.55 V | 2.350 to 2.460 V | | | regulation | extracted core |
+| standby current, 100 nA load | 10 uA | 8.36 uA | | | standby | extracted core |
+| power-down current | 1 uA | 0.073 uA | 0.077 uA | 0.268 uA | powerdown | extracted core |
+| largest terminal voltage | 3.3 V | 2.60 V | 2.54 V | 2.62 V | stress | extracted core |
+| comparator offset, sigma of 30 samples | 5 mV | 4.95 mV | | | offset | schematic |
 | efficiency at 20 uA (stretch) | 35% | 41.9% | | | efficiency | extracted core |
-| model's wake-up against the transistors' | 15% at tt | 3.2% | 3.6% | 4.2% | model; at slow_cold and fast_hot against wakeup | model against extracted core |
+| model's wake-up against the transistors' | 15% at tt | 3.2% | | | model | model against extracted core |
 
-Every row of the macro's configuration is met in that run (SIGNOFF PASS for signoff/medboost.toml).
-The open items, among them the pump core's own row that signoff can't place on the drawn core and
-CI's time (46 minutes against the 30-minute aim), are in `signoff/pending`, which CI prints. The
-controller passes its testbench and reset test and routes through the kit's OpenROAD flow with
-positive slack at both corners. The drawn pump core measures
-19,910 um2, passes the kit's DRC and matches its schematic in LVS. Design failures are in
+Every row of the macro's configuration but one is met in that run: the slow_cold no-load regulation
+run drew no packet in its 9 us, so packets per droop had no figure there, and the no-load runs now
+last 11 us (doc/failures.rst). The open items, among them CI's CPU time (the two configurations use
+far more than the 5,500 CPU seconds of ngspice that both macros' 11,000 leave to medboost) and the
+isolation checks that signoff can't make, are in `signoff/pending`, which CI prints. The controller
+passes its testbench and reset test and routes through the kit's OpenROAD flow with positive slack
+at both corners. The drawn pump core measures 19,910 um2, passes the kit's DRC, matches its
+schematic in LVS, and each of its deep n-wells is tied to its stage output. Design failures are in
 doc/failures.rst and the reviews in doc/design_review.rst.
 
 ![Drawn pump core](doc/pump_core_layout.png)
@@ -107,8 +114,10 @@ The project needs the sign-off command `signoff`, which judges the benches again
 in `signoff/medboost.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. A run
 that ends in SIGNOFF OPEN has every failure on the list in `signoff/pending`, which CI prints.
 
-It also needs ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang, Magic, Netgen and
-KLayout for the drawn pump core, Icarus Verilog for the model and the controller's testbench,
+It also needs ngspice 45 with the kit's OSDI models and its XSPICE d_cosim with Icarus's libvvp (for
+the controller's registers in every whole-macro run), xschem, Yosys with read_slang, Magic, Netgen and
+KLayout for the drawn pump core, Icarus Verilog for the model, the controller's testbench and its
+co-simulated registers,
 OpenROAD-flow-scripts in `FLOW_HOME` for the controller's flow, the IHP SG13G2 kit under `PDK_ROOT`,
 and Python 3 with numpy, pytest and matplotlib. The schematic pictures (`make schematic_plots`) also
 need xvfb-run.
@@ -125,7 +134,7 @@ need xvfb-run.
 | layout/ | the Magic Tcl script that draws the pump core, and its picture's script |
 | bench/ | ngspice decks, one per figure group |
 | measure/ | the Python measurement package run after the whole-macro benches |
-| scripts/ | synthesis, netlist writer, settled state, CPU time log, crossings, plots |
+| scripts/ | synthesis, the controller's split into kit cells and co-simulated registers, settled state, isolation tie check, CPU time log, crossings, plots |
 | tests/ | pytest suite; tests/cases/ holds its synthetic inputs, tests/faults/ the planted faults, tests/logic/ the controller's reset test and testbench |
-| signoff/ | medboost.toml (the whole macro), pump_core.toml (the drawn core), the locked limits and the pending list |
+| signoff/ | medboost.toml (the whole macro), pump_core.toml (the drawn core and the pump bench's rows), the locked limits and the pending list |
 | doc/ | datasheet, model reference, design review, failure notes, corner crossings, sweeps, plots |
