@@ -84,8 +84,9 @@ doc/failures.rst and the reviews in doc/design_review.rst.
 
 ![VOUT and READY in the tt wake-up, 10 uA load](doc/wakeup_tt.png)
 
-The wake-up plot is the tt wake-up that `make wakeup` ran in the same CI run (extracted pump core,
-the other blocks from their schematics), drawn by scripts/plot_wakeup.py.
+The wake-up plot is the tt run of the wakeup bench in the same `make check` run (extracted pump core,
+the other analog blocks from their schematics, the controller's registers in Icarus), drawn by
+scripts/plot_wakeup.py.
 
 ## Running it
 
