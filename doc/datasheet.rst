@@ -266,8 +266,10 @@ Curves
 ------
 
 The curves are drawn by scripts/datasheet_plots.py (``make datasheet_plots``) from the run folders of
-the CI run above and of ``make sweeps``. Every curve is from transistors, with the pump core extracted and
-the other blocks from their schematics.
+the CI run of commit 754b884 and of ``make sweeps`` (commit 1826f31). They were not drawn again after
+the comparator's strobe buffer and the divider's lower trip, so their regulated levels sit 11 to 20 mV
+above the table's, and the standby bar 0.5 uA below it. Every curve is from transistors, with the pump
+core extracted and the other blocks from their schematics.
 
 .. image:: datasheet_wakeup.png
 
