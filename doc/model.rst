@@ -76,10 +76,10 @@ sg13g2_lgcp_1.sv stands in for the kit's clock gate, whose Verilog view Icarus r
 Parameters
 ----------
 
-The model bench of the CI run of commit 754b884 gave these values (the same runs as the agreement
-table below, and the same values as in the CI run of commit 3c670c2, before the controller's release
-count changed). The pump's current at 2.4 V lies within 3% of the pump bench's figures in that run
-(57.6, 31.2 and 89.1 uA).
+The model bench of the ``make check`` run of commit 07ecf29 gave these values (the same runs as the
+agreement table below), after the comparator's strobe buffer and the divider's lower trip. The
+pump's current at 2.4 V lies within 3% of the pump bench's figures in that run (57.6, 31.2 and
+89.0 uA).
 
 .. list-table::
    :header-rows: 1
@@ -97,8 +97,8 @@ count changed). The pump's current at 2.4 V lies within 3% of the pump bench's f
    * - output_capacitance
      - pF
      - 4.02
-     - 3.91
-     - 4.28
+     - 3.92
+     - 4.34
    * - packet_time_constant
      - ns
      - 3.31
@@ -111,14 +111,14 @@ count changed). The pump's current at 2.4 V lies within 3% of the pump bench's f
      - 2.95
    * - strobe_delay
      - ns
-     - 10.07
-     - 12.33
-     - 11.93
+     - 9.84
+     - 12.01
+     - 11.78
    * - comparator_delay
      - ns
-     - 2.08
-     - 3.07
-     - 1.92
+     - 2.23
+     - 3.15
+     - 2.09
    * - comparator_offset
      - mV
      - 0.20
@@ -126,19 +126,19 @@ count changed). The pump's current at 2.4 V lies within 3% of the pump bench's f
      - 0.24
    * - divider_ratio
      - 
-     - 0.25050
-     - 0.25052
-     - 0.25038
+     - 0.25236
+     - 0.25239
+     - 0.25224
    * - divider_coupling
      - 
-     - 0.25054
-     - 0.24940
-     - 0.25145
+     - 0.25249
+     - 0.25136
+     - 0.25341
    * - divider_resistance
      - MOhm
-     - 9.48
-     - 12.60
-     - 6.21
+     - 9.41
+     - 12.51
+     - 6.16
    * - divider_time_constant
      - us
      - 7.10
@@ -146,14 +146,14 @@ count changed). The pump's current at 2.4 V lies within 3% of the pump bench's f
      - 5.09
    * - divider_lag
      - ns
-     - 2.39
-     - 2.53
-     - 2.49
+     - 2.40
+     - 2.54
+     - 2.51
    * - divider_capacitance
      - pF
-     - 0.773
-     - 0.708
-     - 0.836
+     - 0.777
+     - 0.712
+     - 0.840
    * - park_resistance
      - Ohm
      - 671
@@ -161,9 +161,9 @@ count changed). The pump's current at 2.4 V lies within 3% of the pump bench's f
      - 529
    * - running_supply_current
      - uA
-     - 9.34
-     - 6.89
-     - 12.90
+     - 9.98
+     - 7.63
+     - 13.36
    * - load capacitor of the benches
      - pF
      - 19.48
@@ -223,10 +223,11 @@ strobe") fails the bench; it is not run again.
 Agreement with the transistors
 ------------------------------
 
-Each model column is one run of the model bench in the CI run of commit 754b884, with that run's
+Each model column is one run of the model bench in the ``make check`` run of commit 07ecf29, with
+that run's
 parameters. At tt the transistor column is the bench's own transistor wake-up (extracted pump core,
 the other blocks from their schematics) on the same stimulus, 10 uA load. At slow_cold and fast_hot
-it is the wakeup bench of the same CI run, which releases PD at 0.5 us instead of 0.2 us and measures
+it is the wakeup bench of the same run, which releases PD at 0.5 us instead of 0.2 us and measures
 its average and ripple over other windows, so only its wake-up and READY times stand beside the
 model's. The model's average, ripple and supply current are taken over the last microsecond of its
 run, 1.5 to 2.5 us after release.
@@ -251,41 +252,41 @@ run, 1.5 to 2.5 us after release.
    * - READY after release (us)
      - 0.921
      - 0.921
-     - 1.721
      - 1.671
+     - 1.621
      - 0.671
      - 0.671
    * - VOUT at READY (V)
      - 2.416
-     - 2.445
-     - 2.413
+     - 2.444
+     - 2.402
      -
-     - 2.427
+     - 2.425
      -
    * - average (V)
-     - 2.409
-     - 2.426
      - 2.393
+     - 2.403
+     - 2.380
      -
-     - 2.417
+     - 2.400
      -
    * - ripple (mV)
      - 57
-     - 128
-     - 193
+     - 124
+     - 163
      -
-     - 83
+     - 82
      -
    * - VDD current (uA)
-     - 53.9
-     - 55.9
-     - 72.6
+     - 54.6
+     - 50.2
+     - 73.4
      -
-     - 62.7
+     - 53.2
      -
 
 The wake-up time agrees within 3.24% at tt (row model_wakeup, limit 15%), 3.60% at slow_cold and
-4.18% at fast_hot. The bench took 334, 62 and 75 ngspice CPU seconds. At slow_cold the model settles
+4.18% at fast_hot. The bench took 238, 63 and 69 seconds of ngspice (elapsed, on a shared machine). At slow_cold the model settles
 late enough that its last microsecond still holds the end of the wake-up, which is why its ripple
 there is larger.
 
