@@ -58,21 +58,24 @@ def read(paths):
     return subcircuits, top
 
 
+def _instances(lines, prefix, depth):
+    """Name, model and nets of each subcircuit instance among lines."""
+    if depth > 20:
+        raise MeasureError("the netlist nests subcircuits more than 20 deep")
+    for line in lines:
+        words = [w for w in re.split(r"\s+", re.sub(r"\s*=\s*", "=", line)) if w]
+        if words[0][0].lower() != "x":
+            continue
+        plain = [w.lower() for w in words[1:] if "=" not in w and w.lower() != "params:"]
+        yield prefix + words[0].lower(), plain[-1], plain[:-1]
+
+
 def flatten(subcircuits, top):
     """Every kit device under the top level, named by its instance path."""
     found = []
 
     def visit(lines, prefix, mapping, depth):
-        if depth > 20:
-            raise MeasureError("the netlist nests subcircuits more than 20 deep")
-        for line in lines:
-            words = [w for w in re.split(r"\s+", re.sub(r"\s*=\s*", "=", line)) if w]
-            if words[0][0].lower() != "x":
-                continue
-            plain = [w.lower() for w in words[1:] if "=" not in w and w.lower() != "params:"]
-            model, nodes = plain[-1], plain[:-1]
-            name = prefix + words[0].lower()
-
+        for name, model, nodes in _instances(lines, prefix, depth):
             def node(net):
                 if net in GROUNDS:
                     return "0"
@@ -101,19 +104,12 @@ def net_name(subcircuits, top, model, net):
     found = []
 
     def visit(lines, prefix, mapping, depth):
-        if depth > 20:
-            raise MeasureError("the netlist nests subcircuits more than 20 deep")
-        for line in lines:
-            words = [w for w in re.split(r"\s+", re.sub(r"\s*=\s*", "=", line)) if w]
-            if words[0][0].lower() != "x":
+        for name, cell, nodes in _instances(lines, prefix, depth):
+            if cell not in subcircuits:
                 continue
-            plain = [w.lower() for w in words[1:] if "=" not in w and w.lower() != "params:"]
-            name, nodes = prefix + words[0].lower(), [mapping.get(n, prefix + n) for n in plain[:-1]]
-            if plain[-1] not in subcircuits:
-                continue
-            ports, body = subcircuits[plain[-1]]
-            inner = dict(zip(ports, nodes))
-            if plain[-1] == model:
+            ports, body = subcircuits[cell]
+            inner = dict(zip(ports, [mapping.get(node, prefix + node) for node in nodes]))
+            if cell == model:
                 found.append(inner.get(net.lower(), f"{name}.{net.lower()}"))
             else:
                 visit(body, name + ".", inner, depth + 1)
