@@ -368,8 +368,9 @@ and slow_cold. All of those passed.
        simulated once, on the extraction with its fingers merged. The bench's four flip-flops on ck
        gave way to the one kit clock gate (sg13g2_lgcp_1, GATE high) that ck drives in the
        controller.
-     - signoff run on the pump core's configuration (row pump_output on the extracted core, 57.65,
-       31.23 and 89.13 uA after the change)
+     - signoff run on the pump core's configuration (row pump_output on the extracted core: 57.63,
+       31.22 and 89.04 uA at tt, slow_cold and fast_hot in the ``make check`` run of 07ecf29, SIGNOFF
+       PASS)
    * - D3
      - The mismatch run at tt and 10 uA reaches 2.542 V, 8 mV inside the window, with the mean
        22 mV above 2.40 V. With mismatch in the comparator alone the average spreads by 36.8 mV
