@@ -91,7 +91,8 @@ Electrical characteristics
 
 The figures come from one run of the project's test command (``make check`` on a clean clone of
 commit 07ecf29, ``signoff run`` on both configurations), except the no-load regulation figures, whose
-runs were lengthened from 9 to 11 us after it. Those come from ``signoff sim signoff/medboost.toml regulation --corner slow_cold --at iload=0`` of commit 07fa4a9 at slow_cold, and from the 9 us runs of that ``make check`` at tt and fast_hot. The pump core in every
+runs were lengthened from 9 to 11 us after it. Those come from ``make check`` on a clean clone of
+commit 2867d20, which gave SIGNOFF PASS on both configurations and every other figure the same. The pump core in every
 whole-macro row and in the pump bench is Magic's extraction of the drawn core; the clock driver,
 comparator, divider and park switch are simulated from their schematics. The controller's clock gate
 and the gates that drive en, hold and the clock gate's enable are kit-cell transistors in every
@@ -351,8 +352,8 @@ Verification status
 
 Every row of the specification's table holds at the three corners in the runs above, and the
 mismatch row holds over its 30 samples. In the ``make check`` run of 07ecf29 the row packets per droop
-had no figure at slow_cold, because the no-load run was too short for its first packet; with the
-runs lengthened, the slow_cold no-load run drew one packet for its droop (``signoff sim`` above). The parts of the specification that are not met (among them CI's CPU
+had no figure at slow_cold, because the no-load run was too short for its first packet; with the runs
+lengthened, ``make check`` of 2867d20 gave SIGNOFF PASS on both configurations. The parts of the specification that are not met (among them CI's CPU
 time) and the checks that signoff can't make on this design are listed with their reasons in
 signoff/pending.
 The design failures and their fixes are in doc/failures.rst and the design reviews in

@@ -348,7 +348,7 @@ and slow_cold. All of those passed.
        lower to 1. The step cap is set once (bench/macro.spice). The pump rows run once per corner
        and output voltage, in the pump core's configuration, on the merged extraction. Breakpoints
        across the strobe in place of the cap were tried and stopped a run, so the cap stays 0.2 ns.
-       The stress bench keeps every segment (N4). The two configurations now use about 14,700 CPU seconds, 2.7 times the 5,500 of medboost's share, with no run over 20 CPU minutes; ci_time stays pending.
+       The stress bench keeps every segment (N4). The two configurations now use 14,399 seconds of ngspice (``make check`` of 2867d20), 2.6 times the 5,500 of medboost's share, with no run over 20 CPU minutes; ci_time stays pending.
      - CPU log per bench and configuration in CI (scripts/cpu_times.py, printed by ``make check``)
        against 5,500 CPU seconds and 20 CPU minutes a run; one CI run on 2 cores
        (``taskset -c 0,1 bash .ci/run``); row ci_time in signoff/pending
@@ -427,7 +427,7 @@ on the cost plan follow.
        medboost does.
      - high
      - One budget for both macros, 11,000 CPU seconds, half each, and no run over 20 CPU minutes.
-       The twin is built only once medboost's 5,500 is shown. medboost's share stands at about 14,700 CPU seconds against 5,500, so the twin is not started (row medneg in signoff/pending).
+       The twin is built only once medboost's 5,500 is shown. medboost's share stands at 14,399 seconds of ngspice against 5,500, so the twin is not started (row medneg in signoff/pending).
      - CPU log per bench in CI's output (``make check``), and one CI run on 2 cores
    * - N4
      - Taking the stress figure from other runs would drop the only no-load wake-up, power-down

@@ -688,7 +688,8 @@ count, grouped by cause:
 - Each run's own tap at the start: the well junction figures of the no-load runs (tt 16.2 to
   48.3 mV, fast_hot 22.2 to 50.9 mV, both under the 400 mV of the forward-bias rows), and the slow_cold
   no-load run, which drew no packet in its 9 us (vfwd 216.0 to 31.0 mV, packets 1 to 0) until it was
-  lengthened to 11 us (No-load regulation too short for its packet, below).
+  lengthened to 11 us (No-load regulation too short for its packet, below), where it gave one packet
+  and 199.8 mV (``make check`` of 2867d20).
 - The efficiency's window of whole skip periods, 2.350 to 2.225 us (the efficiency itself 41.9% in
   both).
 
@@ -712,7 +713,7 @@ configurations with their planted faults. Three rounds of cuts were made and mea
 
 1. The controller's registers in Icarus (Co-simulated registers, above): a tt 10 uA regulation run
    fell from 150 to 196 s to 92.5 s with every figure the same, and the stress runs from 1,428 to
-   1,506 s to about 700 s each.
+   1,506 s to about 800 s each.
 2. The step cap replaced by breakpoints at the strobe (Breakpoints at the strobe in place of the step
    cap): a run stopped, so the cap stays at 0.2 ns, now set once.
 3. The benches: the pump rows run once per corner and output voltage in the pump core's
@@ -720,13 +721,14 @@ configurations with their planted faults. Three rounds of cuts were made and mea
    instead of ngspice's elapsed figure. The comparator's offset bench, which now needs the clock
    driver for its strobe, went the other way (725 to 1,018 s).
 
-After the three rounds the two configurations use about 14,700 CPU seconds of ngspice with their
-faults (regulation about 5,500, stress 2,100, pdpulse 1,340, wakeup 1,100, pump core 1,080, offset
-1,020, model 600, faults 600, standby 660, the rest under 300 each), summed from the CPU seconds of
-the runs of ``make check`` on 07ecf29 and of later single runs of the same tree on a machine that
-other runs shared. No run takes 20 CPU minutes: the longest are the stress runs, at about 700 s, and
-the 11 us no-load regulation runs, at about 640 s. That is 2.7 times medboost's share, so the row
-ci_time stays in signoff/pending.
+After the three rounds ``make check`` on a clean clone of 2867d20 (4 cores, SIGNOFF PASS on both
+configurations) logged 14,399 seconds of ngspice with the faults: regulation 4,911, stress 2,397,
+pump core 1,628, pdpulse 1,506, wakeup 1,001, offset 852, standby 702, model 367, faults 374,
+comparator 262, efficiency 202, powerdown 195 and divider 14. The whole-macro, stress and model
+figures are CPU seconds. The block benches' (pump core, offset, comparator, divider) are elapsed
+seconds of runs that shared the cores, so the CPU total is somewhat lower. No run takes 20 CPU
+minutes: the longest are the stress runs, at about 800 s, and the 11 us no-load regulation runs, at
+about 640 s. That is 2.6 times medboost's share, so the row ci_time stays in signoff/pending.
 
 Every whole-macro time point costs about the same: 3.7 Newton iterations of some 190 kit transistors,
 half of them the clock driver's, at about 10 ms a point on this machine, and about 5,000 points per

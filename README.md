@@ -49,9 +49,9 @@ doc/datasheet.rst is the reference manual, with every figure at the three corner
 figures come from one run of the project's test command (`make check` on a clean clone of commit
 07ecf29, `signoff run` on both configurations) with the kit's models at tt (1.2 V, 27 C), slow_cold
 (ss, 1.08 V, 0 C, rhigh high, MIM low) and fast_hot (ff, 1.32 V, 85 C, rhigh low, MIM high); the
-no-load regulation run at slow_cold, lengthened after it, comes from `signoff sim` of commit 07fa4a9. The pump core is drawn, and every
-whole-macro row and the pump bench simulate Magic's extraction of it; the other analog blocks are
-simulated from their schematics. In every whole-macro run the controller's four registers and their
+no-load regulation runs, lengthened after it, come from `make check` of commit 2867d20. The pump
+core is drawn, and every whole-macro row and the pump bench simulate Magic's extraction of it; the
+other analog blocks are simulated from their schematics. In every whole-macro run the controller's four registers and their
 next-state logic run in Icarus inside ngspice (d_cosim), from the same synthesised netlist, while
 its clock gate and the gates that drive en, hold and the clock gate's enable stay kit-cell
 transistors.
@@ -71,8 +71,9 @@ transistors.
 | model's wake-up against the transistors' | 15% at tt | 3.2% | | | model | model against extracted core |
 
 Every row of the macro's configuration but one is met in that run: the slow_cold no-load regulation
-run drew no packet in its 9 us, so packets per droop had no figure there, and the no-load runs now
-last 11 us (doc/failures.rst). The open items, among them CI's CPU time (the two configurations use
+run drew no packet in its 9 us, so packets per droop had no figure there. The no-load runs now last
+11 us, and `make check` on a clean clone of commit 2867d20 gave SIGNOFF PASS on both configurations,
+with the same figures to 1 mV. The open items, among them CI's CPU time (the two configurations use
 far more than the 5,500 CPU seconds of ngspice that both macros' 11,000 leave to medboost) and the
 isolation checks that signoff can't make, are in `signoff/pending`, which CI prints. The controller
 passes its testbench and reset test and routes through the kit's OpenROAD flow with positive slack
