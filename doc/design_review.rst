@@ -348,7 +348,7 @@ and slow_cold. All of those passed.
        lower to 1. The step cap is set once (bench/macro.spice). The pump rows run once per corner
        and output voltage, in the pump core's configuration, on the merged extraction. Breakpoints
        across the strobe in place of the cap were tried and stopped a run, so the cap stays 0.2 ns.
-       The stress bench keeps every segment (N4). The two configurations now use 14,399 seconds of ngspice (``make check`` of 2867d20), 2.6 times the 5,500 of medboost's share, with no run over 20 CPU minutes; ci_time stays pending.
+       The stress bench keeps every segment (N4). The two configurations now use 14,399 seconds of ngspice (``make check`` of 2867d20), 2.6 times the 5,500 of medboost's share, with no run over 20 CPU minutes, and CI on 2 cores took 109.5 minutes; ci_time stays pending.
      - CPU log per bench and configuration in CI (scripts/cpu_times.py, printed by ``make check``)
        against 5,500 CPU seconds and 20 CPU minutes a run; one CI run on 2 cores
        (``taskset -c 0,1 bash .ci/run``); row ci_time in signoff/pending

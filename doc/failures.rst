@@ -728,7 +728,11 @@ comparator 262, efficiency 202, powerdown 195 and divider 14. The whole-macro, s
 figures are CPU seconds. The block benches' (pump core, offset, comparator, divider) are elapsed
 seconds of runs that shared the cores, so the CPU total is somewhat lower. No run takes 20 CPU
 minutes: the longest are the stress runs, at about 800 s, and the 11 us no-load regulation runs, at
-about 640 s. That is 2.6 times medboost's share, so the row ci_time stays in signoff/pending.
+about 640 s. CI on two cores (``taskset -c 0,1 bash .ci/run`` on a clean clone of 07fa4a9, an
+empty HOME) finished green in 109.5 minutes and logged 13,509 s, regulation 4,890, stress 1,841,
+pdpulse 1,021 and wakeup 1,033 among them, with the pump core's 2,215 s elapsed while five runs
+shared two cores. That is 2.5 to 2.6 times medboost's share, so the row ci_time stays in
+signoff/pending.
 
 Every whole-macro time point costs about the same: 3.7 Newton iterations of some 190 kit transistors,
 half of them the clock driver's, at about 10 ms a point on this machine, and about 5,000 points per
