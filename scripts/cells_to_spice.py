@@ -174,18 +174,19 @@ def write_verilog(registers, cells, numbers, logic, names, inputs, outputs, out)
     # logic only when every reader of its output is there too, so each output is a register's, and a
     # power-down, which clears every register, starts them all low.
     out.with_suffix(".nets").write_text("".join(f"{names[bit]}\n" for bit in outputs))
-    start_models(registers, [names[bit] for bit in outputs], {}, out.with_name(f"{registers}_parked.spice"))
+    parked = [f"* {registers}: written by scripts/cells_to_spice.py; do not edit",
+              *start_models(registers, [names[bit] for bit in outputs], {})]
+    out.with_name(f"{registers}_parked.spice").write_text("\n".join(parked) + "\n")
 
 
-def start_models(registers, nets, levels, out):
-    """The co-simulated registers and their output latches, loaded with levels (all low: cleared by PD)."""
+def start_models(registers, nets, levels):
+    """Model lines of the co-simulated registers and their output latches, loaded with levels (all low: cleared by PD)."""
     starts = "".join(f' "+{net}={levels[net]}"' for net in nets if net in levels)
-    lines = [f"* {registers}: written by scripts/cells_to_spice.py; do not edit",
-             f'.model {registers} d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/{registers}.vvp"{starts}]'
+    lines = [f'.model {registers} d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/{registers}.vvp"{starts}]'
              " delay=0.2n"]
     lines += [f".model {registers}_start_{net} d_dlatch ic={levels.get(net, 0)} data_delay=1p enable_delay=1p"
               " set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p" for net in nets]
-    out.write_text("\n".join(lines) + "\n")
+    return lines
 
 
 def main():
