@@ -62,6 +62,7 @@ def wakeup(arguments, waves):
     print(f"vout_ready_v = {figures.average(t, vout, ready + 1e-6, ready + 2e-6):.4f}")
     print(f"ripple_mv = {figures.peak_to_peak(t, vout, ready + 1e-6, t[-1]) * 1e3:.2f}")
     print(f"vout_peak_v = {vout[t >= arguments.release].max():.4f}")
+    _print_bursts(_packets(waves, vdd), ready + 1e-6)
     if arguments.wells:
         print(f"vfwd_mv = {figures.forward_bias(t, _well_pairs(waves), arguments.release, t[-1]) * 1e3:.1f}")
         print(f"vfwd_junction_mv = {figures.forward_bias(t, _well_junctions(waves, vdd), arguments.release, t[-1]) * 1e3:.1f}")
@@ -95,9 +96,14 @@ def regulation(arguments, waves):
         print(f"vfwd_mv = {figures.forward_bias(t, _well_pairs(waves), arguments.start, t[-1]) * 1e3:.1f}")
         junctions = _well_junctions(waves, _vdd(arguments))
         print(f"vfwd_junction_mv = {figures.forward_bias(t, junctions, arguments.start, t[-1]) * 1e3:.1f}")
-    packets = _packets(waves, _vdd(arguments))
-    bursts = figures.burst_lengths(packets[packets >= arguments.start], HALF_PERIOD)
+    _print_bursts(_packets(waves, _vdd(arguments)), arguments.start)
+
+
+def _print_bursts(packets, start):
+    """Packets from start on, the droops that drew them and the most packets that one droop drew."""
+    bursts = figures.burst_lengths(packets[packets >= start], HALF_PERIOD)
     print(f"packets = {sum(bursts)}")
+    print(f"droops = {len(bursts)}")
     if bursts:
         print(f"burst_max = {max(bursts)}")
 

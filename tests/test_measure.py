@@ -228,6 +228,7 @@ def test_wakeup_figures_of_the_synthetic_case():
     assert values["t_ready_us"] == pytest.approx(2.1, abs=0.01)
     assert values["vout_ready_v"] == pytest.approx(2.4, abs=0.002)
     assert values["ripple_mv"] == pytest.approx(100, abs=1)
+    assert (values["packets"], values["droops"], values["burst_max"]) == (18, 17, 2)
 
 
 @pytest.mark.parametrize("case", ["wakeup_truncated.txt", "wakeup_garbled.txt"])

@@ -215,7 +215,7 @@ T {input pair m3, m4: 3 um2, 3.2 mv pair sigma. a larger pair shares more triode
 T {latch nmos m5, m6: 1.5 um2, input-referred about 0.45 of its mismatch. latch pmos m7, m8: 0.375 um2, about 0.1} -250 -25 0 0 0.2 0.2 {}
 T {precharge, fast enough and small} -300 -470 0 0 0.2 0.2 {}
 T {strong, keeps the latch share low} -60 -330 0 0 0.2 0.2 {}
-T {22 kohm and 0.3 pf: kickback stays common mode} -250 -225 0 0 0.2 0.2 {}
+T {5.2 kohm and 0.3 pf, 1.6 ns: the strobe sees the whole packet} -250 -225 0 0 0.2 0.2 {}
 T {weak pull-up, trips near 0.3 v} 700 -620 0 0 0.2 0.2 {}
 T {nor latch} 1100 -620 0 0 0.2 0.2 {}
 T {10 ff load and wire} 1620 -620 0 0 0.2 0.2 {}
@@ -264,12 +264,12 @@ C {lab_pin.sym} 80 -360 0 1 {name=l16 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 320 -360 0 0 {name=l17 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 80 -240 0 1 {name=l18 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 320 -240 0 0 {name=l19 sig_type=std_logic lab=sn}
-C {sg13g2_pr/rppd.sym} -60 -180 3 0 {name=R1 w=0.5e-6 l=42.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -60 -180 3 0 {name=R1 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 0 -150 0 0 {name=C1 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -140 -150 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 -120 1 0 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -140 -120 1 0 {name=l21 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 460 -180 1 0 {name=R2 w=0.5e-6 l=42.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 460 -180 1 0 {name=R2 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 400 -150 0 0 {name=C2 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 540 -150 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 400 -120 1 0 {name=l22 sig_type=std_logic lab=vss}

@@ -38,7 +38,7 @@ N 420 -170 400 -170 {lab=vss}
 N 600 -290 600 -120 {lab=vss}
 N 700 -290 700 -120 {lab=vss}
 N -80 -120 700 -120 {lab=vss}
-T {top switch, 2u: under 4 kohm on, 0.04% of the divider} 60 -480 0 0 0.2 0.2 {}
+T {top switch, 8u: under 1 kohm on, so the tap follows a packet within 1 ns} 60 -480 0 0 0.2 0.2 {}
 T {36 segments, 7.03 mohm} -330 -350 0 0 0.2 0.2 {}
 T {segments 1.4% shorter than the lower} -330 -330 0 0 0.2 0.2 {}
 T {leg's: trip 2.378 v, 22 mv under the loop's average} -330 -315 0 0 0.2 0.2 {}
@@ -55,7 +55,7 @@ C {ipin.sym} -80 -440 0 0 {name=p2 lab=on_b}
 C {ipin.sym} 200 -420 0 0 {name=p3 lab=pd}
 C {opin.sym} -80 -260 0 1 {name=p4 lab=tap}
 C {iopin.sym} -80 -120 0 1 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -440 0 0 {name=M1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -440 0 0 {name=M1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 20 -320 0 0 {name=R1 w=0.5e-6 l=59.65e-6 model=rhigh body=vss spiceprefix=X b=35 m=1}
 C {sg13g2_pr/rhigh.sym} 20 -200 0 0 {name=R2 w=0.5e-6 l=60.48e-6 model=rhigh body=vss spiceprefix=X b=11 m=1}
 C {sg13g2_pr/cap_cmim.sym} 240 -320 2 0 {name=C1 model=cap_cmim w=25.90e-6 l=25.90e-6 m=1 spiceprefix=X}

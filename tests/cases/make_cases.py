@@ -21,8 +21,19 @@ def wakeup():
     vout = np.where(t < 0.5e-6, 1.2, np.minimum(1.2 + 0.6e6 * (t - 0.5e-6), 2.4))
     vout = np.where(t > 2.5e-6, 2.4 + triangle(t - 2.5e-6, 0.5e-6, 0.05), vout)
     ready = np.where(t > 2.6e-6, 1.2, 0.0)
-    p1 = np.where((t > 0.5e-6) & ((t // 25e-9) % 2 == 1), 1.2, 0.0)
-    return t, {"v(vout)": vout, "v(ready)": ready, "v(xdut.p1)": p1}
+    return t, {"v(vout)": vout, "v(ready)": ready, "v(xdut.p1)": phase(t)}
+
+
+def phase(t):
+    """p1 flat out from 0.5 to 2.6 us, then one transition every 200 ns from 2.6125 us, and a second one
+    25 ns after the droop at 5.0125 us.
+
+    From 1 us after ready (3.6 us) that is 17 droops with 18 packets, the longest burst two packets."""
+    skips = 2.6125e-6 + 200e-9 * np.arange(22)
+    toggles = np.concatenate((skips, [5.0375e-6]))
+    flat_out = (t > 0.5e-6) & (t < 2.6e-6) & ((t // 25e-9) % 2 == 1)
+    after = (t[:, None] > toggles[None, :]).sum(axis=1) % 2 == 1
+    return np.where(flat_out | ((t >= 2.6e-6) & after), 1.2, 0.0)
 
 
 def pdpulse():
