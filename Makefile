@@ -106,23 +106,21 @@ logic: synth python
 	$(PYTHON) scripts/logic_run.py --out build/logic
 
 # tests and sign-off
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 test: python
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side (the pump core's three runs fill cores that the macro's
-# longest runs leave idle), each into its own log, printed whole when both have ended
+# The configurations run one after another in the order of their names, each on every core. signoff
+# stops a run after its bench's minutes of wall time, which runs that share the cores would overrun.
 check: all python test
-	@mkdir -p build/check; status=0; pids=""; \
+	@mkdir -p build/check; status=0; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  log=build/check/$$(basename $$config .toml).log; \
+	  signoff run $$config > $$log 2>&1 || status=1; \
+	  echo "== signoff run $$config"; cat $$log; \
 	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; cat build/check/$$(basename $$config .toml).log; \
-	done; \
-	$(PYTHON) scripts/cpu_times.py build/signoff || status=1; \
+	$(PYTHON) scripts/cpu_times.py build/signoff $(CONFIGS) || status=1; \
 	exit $$status
 
 # settled state for the short whole-macro benches (committed; rerun after any block change)

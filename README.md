@@ -94,7 +94,7 @@ scripts/plot_wakeup.py.
 Two commands on a fresh machine with the tools below, from the top of the repository:
 
     make wakeup    # tt wake-up of the whole macro on transistors: prints its figures, plots build/wakeup_tt.png
-    make check     # builds everything, runs the pytest suite, then signoff run on each configuration in signoff/
+    make check     # builds everything, runs the pytest suite, then signoff run on each configuration in signoff/ in turn
 
 Both install the Python packages of requirements.txt first. `make check` is the project's test
 command; CI runs both commands. Runs that are too long for CI are make targets with committed
