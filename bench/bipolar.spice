@@ -42,5 +42,6 @@ let idrain_pa = ipmos_pa + inmos_pa
 let beta = i(vqc) / (-i(vq) - i(vqc))
 let inject_na = idrain_pa * beta * 1e-3
 print ipmos_pa inmos_pa idrain_pa beta inject_na
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 .end

@@ -79,4 +79,12 @@ xcmpload cmp_b cmp vlogic 0 sg13g2_inv_1
 .meas tran resume_swing pp v(p1) from=384n to=400n
 .meas tran held_mv param='1e3*max(late_swing,early_swing)'
 .meas tran resumed_v param='resume_swing'
+
+* The analysis runs from the control section so that its CPU time can be printed after it. quit
+* keeps ngspice from running it a second time, as batch mode does for a deck with .meas lines.
+.control
+run
+shell python3 $ROOT/scripts/ngspice_cpu.py
+quit
+.endc
 .end

@@ -74,4 +74,11 @@ xload2 load2 out vdrive 0 sg13g2_inv_1
 .meas tran ivdd avg i(vdd) from={tstart-0.25*tclk} to={tstart+3.75*tclk}
 .meas tran ivdd_ua param='-1e6*ivdd'
 
+* The analysis runs from the control section so that its CPU time can be printed after it. quit
+* keeps ngspice from running it a second time, as batch mode does for a deck with .meas lines.
+.control
+run
+shell python3 $ROOT/scripts/ngspice_cpu.py
+quit
+.endc
 .end

@@ -30,5 +30,6 @@ let input_uv = 1e6 * onoise_total
 let vout_uv = input_uv / op1.ratio
 echo "noise_in_uv = $&input_uv"
 echo "noise_vout_uv = $&vout_uv"
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 .end
