@@ -75,10 +75,11 @@ xload2 load2 out vdrive 0 sg13g2_inv_1
 .meas tran ivdd_ua param='-1e6*ivdd'
 
 * The analysis runs from the control section so that its CPU time can be printed after it. quit
-* keeps ngspice from running it a second time, as batch mode does for a deck with .meas lines.
+* keeps ngspice from running it a second time, as batch mode does for a deck with .meas lines,
+* and exits non-zero after a failed run as batch mode would.
 .control
 run
 shell python3 $ROOT/scripts/ngspice_cpu.py
-quit
+quit $sim_status
 .endc
 .end

@@ -49,13 +49,14 @@ iload voutp 0 1u
 .meas tran vpark_mv avg par('(v(voutp)-v(vdd))*1e3') from=3.0u to=3.4u
 
 * The analysis runs from the control section so that its CPU time can be printed after it. quit
-* keeps ngspice from running it a second time, as batch mode does for a deck with .meas lines.
+* keeps ngspice from running it a second time, as batch mode does for a deck with .meas lines,
+* and exits non-zero after a failed run as batch mode would.
 * Each par() of a measure is a node, pa_00 upward in the order of the deck, which only a batch run
 * saves unasked. They are named here because save all slowed the offset runs by 7%.
 .control
 save v(pa_00) v(pa_01) v(pa_02) v(pa_03)
 run
 shell python3 $ROOT/scripts/ngspice_cpu.py
-quit
+quit $sim_status
 .endc
 .end

@@ -46,13 +46,14 @@ xload2 load2 out vdrive 0 sg13g2_inv_1
 .meas tran offset_mv param='1e3*vtrip'
 
 * The analysis runs from the control section so that its CPU time can be printed after it. quit
-* keeps ngspice from running it a second time, as batch mode does for a deck with .meas lines.
+* keeps ngspice from running it a second time, as batch mode does for a deck with .meas lines,
+* and exits non-zero after a failed run as batch mode would.
 * Each par() of a measure is a node, pa_00 upward in the order of the deck, which only a batch run
 * saves unasked. They are named here because save all slowed the offset runs by 7%.
 .control
 save v(pa_00)
 run
 shell python3 $ROOT/scripts/ngspice_cpu.py
-quit
+quit $sim_status
 .endc
 .end

@@ -112,7 +112,8 @@ xcmpload cmp_b cmp vlogic 0 sg13g2_inv_1
 .meas tran settle_pct param='100*packet_tail/packet_peak'
 
 * The analysis runs from the control section so that its CPU time can be printed after it. quit
-* keeps ngspice from running it a second time, as batch mode does for a deck with .meas lines.
+* keeps ngspice from running it a second time, as batch mode does for a deck with .meas lines,
+* and exits non-zero after a failed run as batch mode would.
 * Each par() of a measure is a node, pa_00 upward in the order of the deck, which only a batch run
 * saves unasked. They are named here because save all slowed the offset runs by 7%.
 .control
@@ -120,6 +121,6 @@ save v(pa_00) v(pa_01) v(pa_02) v(pa_03) v(pa_04) v(pa_05) v(pa_06) v(pa_07) v(p
 save v(pa_09) v(pa_10) v(pa_11) v(pa_12) v(pa_13) v(pa_14) v(pa_15) v(pa_16) v(pa_17)
 run
 shell python3 $ROOT/scripts/ngspice_cpu.py
-quit
+quit $sim_status
 .endc
 .end
