@@ -90,15 +90,14 @@ def main(argv=None):
 
     seconds, runs, longest = defaultdict(float), defaultdict(int), defaultdict(float)
     config_seconds, config_runs = defaultdict(float), defaultdict(int)
-    long_runs, missing, fault_missing = [], [], []
+    long_runs, missing, fault_missing, ran = [], [], [], set()
     for config, benches in configs.items():
         found = find_runs(args.top, config, benches)
         if not found:
             errors.append(f"no ngspice run of configuration {config} under {args.top}")
             continue
-        for bench in sorted(set(benches) - {bench for bench, *_ in found}):
-            errors.append(f"no run of bench {config}/{bench} under {args.top}")
         for bench, fault, folder, log in found:
+            ran.add((config, bench))
             figures = CPU.findall(log.read_text(errors="replace"))
             if not figures:
                 # a planted fault may stop its run, which is how it is caught
@@ -138,12 +137,14 @@ def main(argv=None):
     for folder, value in sorted(long_runs, key=lambda item: -item[1]):
         print(f"  {folder}: {value:.0f} s")
 
-    # time-outs against the longest runs
+    # time-outs against the longest runs; a bench that no row reads has no run in a sign-off
     print(f"each bench's minutes against its longest run's CPU minutes, at least {MINUTES_RATIO} times")
     print(f"{'bench':<44}{'cpu min':>10}{'minutes':>9}{'ratio':>8}")
     for config, benches in configs.items():
         for bench, (_, minutes) in sorted(benches.items()):
             if (config, bench) not in longest:
+                state = "no cpu s" if (config, bench) in ran else "no run"
+                print(f"{config + '/' + bench:<44}{state:>10}{minutes:>9g}")
                 continue
             cpu_minutes = longest[config, bench] / 60
             ratio = minutes / cpu_minutes if cpu_minutes else float("inf")

@@ -156,11 +156,11 @@ def test_a_group_with_a_configuration_left_out_fails(tree, capsys):
     assert "budget group medboost lacks configuration pump_core" in out
 
 
-def test_a_bench_with_no_run_fails(tree, capsys):
+def test_a_bench_with_no_run_is_listed_and_passes(tree, capsys):
     (tree / "pump_core.toml").write_text(PUMP_CORE + '\n[[bench]]\nname = "clock"\ndeck = "bench/clock.spice"\n')
     status, out = run(tree, capsys)
-    assert status == 1
-    assert "no run of bench pump_core/clock" in out
+    assert status == 0, out
+    assert "pump_core/clock no run 30" in " ".join(out.split())
 
 
 def test_a_configuration_with_no_runs_fails(tree, capsys):
