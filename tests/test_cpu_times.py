@@ -141,13 +141,13 @@ def test_medneg_has_a_budget_of_its_own(tree, capsys):
 
 
 def test_a_configuration_in_no_budget_group_fails(tree, capsys):
-    (tree / "nokit.toml").write_text(PUMP_CORE)
-    log = tree / "signoff/nokit/spec/pump/tt/run.log"
+    (tree / "spare.toml").write_text(PUMP_CORE)
+    log = tree / "signoff/spare/spec/pump/tt/run.log"
     log.parent.mkdir(parents=True)
     log.write_text("cpu_s = 1.00\n")
-    status, out = run(tree, capsys, "medboost", "pump_core", "nokit")
+    status, out = run(tree, capsys, "medboost", "pump_core", "spare")
     assert status == 1
-    assert "configuration nokit is in no budget group" in out
+    assert "configuration spare is in no budget group" in out
 
 
 def test_a_group_with_a_configuration_left_out_fails(tree, capsys):
