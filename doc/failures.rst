@@ -748,3 +748,52 @@ is low, or a strobe path whose onset the solver does not overshoot) and the cloc
 count. The negative-rail twin, with the same clock driver, controller and rows but one pump stage,
 would cost about as much again, so the two macros together would take about twice the figure above,
 and CI on two cores would run past its two hours.
+
+One droop drew two packets under load
+-------------------------------------
+
+With no load each droop drew one packet, but under load the decision that follows a packet saw only
+part of it, so the next edge launched a second one. In ``make check`` of 5da11a7 that happened in
+every droop at slow_cold and 10 uA, with three packets a droop at slow_cold and 20 uA, and in 3 of
+12 droops of the tt wake-up after READY. The row packet_per_droop read only the no-load runs, so no
+row saw it, and medboost's 200 mV ripple limit hid it.
+
+Copies of the regulation bench that also saved the tap, the comparator's filtered inputs, the
+strobe and CLK (``signoff sim signoff/medboost.toml regulation --corner slow_cold --at iload=1e-5
+--samples 0``) showed three lags in series at slow_cold. The phases move 4 to 6 ns after the CLK
+edge and the packet reaches VOUT over the next 8 ns, while the strobe rose 12.0 ns after the
+edge. The
+tap followed VOUT with a lag of about 3 ns, because the divider's 2 um top switch (under 4 kOhm)
+charges the 0.75 pF of the divider's capacitors in series. The comparator's 22 kOhm and 0.3 pF
+input filter added 6.6 ns. The part of each packet's step at the tap that the comparator's input
+had seen at the strobe was taken from the same runs, with each change added in turn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - part of the packet seen at the strobe
+     - packets per droop
+   * - none (5da11a7)
+     - 0.05 to 0.31
+     - 2
+   * - input filter 5.2 kOhm (rppd 10 um long instead of 42.5 um), 1.6 ns
+     - 0.40 to 0.44
+     - 2
+   * - strobe delay reference 140 um long instead of 100 um
+     - 0.80 to 0.83
+     - 1
+   * - divider top switch 8 um wide instead of 2 um, under 1 kOhm
+     - 0.96 to 0.98
+     - 1
+
+All three changes are kept. The filter's capacitor is unchanged, so the tap's capacitance and the
+divider's compensation stay as they were. The strobe now rises 13.5 to 14.2 ns after ck at tt, 16.1
+to 16.5 ns at slow_cold and 17.0 to 18.2 ns at fast_hot (clock bench), against 9.7 to 12.4 ns
+before. The delay line's long reference is weakest at fast_hot, so the strobe comes latest where
+the packet lands first, which costs margin but no decision: a 50 uV input resolves in 5.49 ns at
+slow_cold and 3.78 ns at fast_hot (comparator bench), and a decision that comes too late for the
+next edge holds a transition back but never cuts a phase short (clock bench, held_mv). The
+comparator's offset over 30 samples is 4.94 mV against 4.95 mV before, and its kickback at the tap
+in the comparator bench rose to 0.40 mV at tt and 0.50 mV at fast_hot. The same three changes
+serve the twin's comparator, whose strobe comes from the same clock driver.
