@@ -225,6 +225,7 @@ T {edge the switch and precharge thresholds skewed the} -700 -605 0 0 0.2 0.2 {}
 T {two sides and doubled the offset in the loop} -700 -590 0 0 0.2 0.2 {}
 T {evaluate route} -350 -330 0 0 0.2 0.2 {}
 T {routes from the tap and vref} 560 -110 0 0 0.2 0.2 {}
+T {latch wire, so the step shortens at the flip} 1860 -430 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -180 0 0 {name=p1 lab=inp}
 C {ipin.sym} 600 -180 0 1 {name=p2 lab=inn}
 C {ipin.sym} -680 -370 0 0 {name=p3 lab=strobe}
@@ -317,3 +318,9 @@ C {lab_pin.sym} -360 -370 0 1 {name=l43 sig_type=std_logic lab=evaluate}
 C {sg13g2_pr/cap_cpara.sym} -360 -340 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} -360 -310 1 0 {name=l44 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -480 -370 0 1 {name=l45 sig_type=std_logic lab=strobe_b}
+C {sg13g2_pr/cap_cpara.sym} 1900 -340 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1900 -370 0 1 {name=l46 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1900 -310 1 0 {name=l47 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2000 -340 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2000 -370 0 1 {name=l48 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 2000 -310 1 0 {name=l49 sig_type=std_logic lab=vss}
