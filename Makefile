@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := pump_core clock_driver comparator divider park_switch
 CONFIG := signoff/medboost.toml
 
-.PHONY: all netlist fixture synth layout layout_plot schematic_plots python check test isolation_ties wakeup settled crossings sweeps datasheet_plots flow logic model records clean
+.PHONY: all netlist fixture synth layout layout_plot schematic_plots python check test isolation_ties wakeup settled crossings sweeps mismatch_corners datasheet_plots flow logic model records clean
 
 all: netlist fixture synth layout
 
@@ -145,6 +145,11 @@ datasheet_plots: python
 # longer transistor sweeps for the datasheet, outside CI; writes doc/sweeps.rst (committed)
 sweeps: all python
 	$(PYTHON) scripts/sweeps.py 6
+
+# the mismatch row's samples at slow_cold and fast_hot, outside CI; writes doc/mismatch_corners.rst
+# (committed) and fails when a sample gave no figure
+mismatch_corners: all python
+	$(PYTHON) scripts/mismatch_corners.py $$(nproc)
 
 # block benches at the crossings of the ranges, outside CI; writes doc/crossings.rst (committed)
 crossings: all python
