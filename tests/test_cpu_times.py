@@ -129,11 +129,16 @@ def test_a_stopped_fault_run_is_listed_and_passes(tree, capsys):
     assert f"no CPU time in {log} (a planted fault's run)" in out
 
 
-def test_medneg_has_a_budget_of_its_own(tree, capsys):
-    (tree / "medneg.toml").write_text(PUMP_CORE)
-    log = tree / "signoff/medneg/spec/pump/tt_vhold_1.5/run.log"
+def add_configuration(tree, name, run, cpu_s):
+    """A configuration with the pump bench and one run of it."""
+    (tree / f"{name}.toml").write_text(PUMP_CORE)
+    log = tree / f"signoff/{name}/spec/pump/{run}/run.log"
     log.parent.mkdir(parents=True)
-    log.write_text("cpu_s = 12500.00\n")
+    log.write_text(f"cpu_s = {cpu_s:.2f}\n")
+
+
+def test_medneg_has_a_budget_of_its_own(tree, capsys):
+    add_configuration(tree, "medneg", "tt_vhold_1.5", 12500)
     status, out = run(tree, capsys, "medboost", "medneg", "pump_core")
     assert status == 0, out
     assert "budget medneg 1 12500.0 against 12000 CPU seconds: over by 500" in " ".join(out.split())
@@ -141,10 +146,7 @@ def test_medneg_has_a_budget_of_its_own(tree, capsys):
 
 
 def test_a_configuration_in_no_budget_group_fails(tree, capsys):
-    (tree / "spare.toml").write_text(PUMP_CORE)
-    log = tree / "signoff/spare/spec/pump/tt/run.log"
-    log.parent.mkdir(parents=True)
-    log.write_text("cpu_s = 1.00\n")
+    add_configuration(tree, "spare", "tt", 1)
     status, out = run(tree, capsys, "medboost", "pump_core", "spare")
     assert status == 1
     assert "configuration spare is in no budget group" in out
