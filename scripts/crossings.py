@@ -10,9 +10,9 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "build/crossings.toml"
 OUT = ROOT / "build/signoff/crossings"
-BENCHES = ["comparator", "divider", "pump", "powerdown"]
+# each configuration with the block benches it holds
+BENCHES = {"medboost": ["comparator", "divider", "powerdown"], "pump_core": ["pump"]}
 
 # name, process, vdd, temp, rhigh, MIM, what it crosses
 CORNERS = [
@@ -24,20 +24,22 @@ CORNERS = [
 ]
 
 
-def write_config():
-    lines = ['include = "signoff/medboost.toml"', 'name = "crossings"', ""]
+def write_config(config):
+    path = ROOT / f"build/crossings_{config}.toml"
+    lines = [f'include = "signoff/{config}.toml"', f'name = "crossings_{config}"', ""]
     for name, process, vdd, temp, res, cap, _ in CORNERS:
         lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
         lines += [f'res = "{res}"'] if res else []
         lines += [f'cap = "{cap}"'] if cap else []
         lines.append("")
-    CONFIG.parent.mkdir(parents=True, exist_ok=True)
-    CONFIG.write_text("\n".join(lines))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    return path
 
 
 def limits():
     rows = {}
-    for path in [ROOT / "signoff/medboost.toml", ROOT / "signoff/medboost.limits.toml"]:
+    for path in [ROOT / f"signoff/{config}{kind}.toml" for config in BENCHES for kind in ("", ".limits")]:
         for row in tomllib.loads(path.read_text()).get("spec", []):
             bound = " and ".join(f"{word} {row[key]}" for key, word in (("min", "at least"), ("max", "at most")) if key in row)
             rows[row["name"]] = (bound, row.get("unit", ""), row.get("about", ""))
@@ -46,10 +48,11 @@ def limits():
 
 def write_table(log):
     values = defaultdict(dict)
-    with open(OUT / "spec/values.csv") as table:
-        for record in csv.DictReader(table):
-            corner, _, at = record["where"].partition(" ")
-            values[(record["row"], at)][corner] = (record["value"], record["netlist"])
+    for config in BENCHES:
+        with open(OUT / config / "spec/values.csv") as table:
+            for record in csv.DictReader(table):
+                corner, _, at = record["where"].partition(" ")
+                values[(record["row"], at)][corner] = (record["value"], record["netlist"])
     bounds = limits()
     names = [corner[0] for corner in CORNERS]
     text = ["Corner crossings", "================", "",
@@ -77,17 +80,23 @@ def write_table(log):
 
 
 def main():
-    write_config()
-    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *BENCHES, "--corner", ",".join(c[0] for c in CORNERS),
-               "--samples", "0", "-j", sys.argv[1] if len(sys.argv) > 1 else "4", "--out", str(OUT.relative_to(ROOT))]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (ROOT / "build/crossings.log").write_text(done.stdout + done.stderr)
-    print(done.stdout[-3000:])
-    if not (OUT / "spec/values.csv").is_file():
-        print("crossings: signoff wrote no values; see build/crossings.log", file=sys.stderr)
-        return 1
-    write_table(done.stdout)
-    return done.returncode
+    jobs = sys.argv[1] if len(sys.argv) > 1 else "4"
+    log, status = "", 0
+    for config, benches in BENCHES.items():
+        command = ["signoff", "sim", str(write_config(config).relative_to(ROOT)), *benches,
+                   "--corner", ",".join(c[0] for c in CORNERS), "--samples", "0", "-j", jobs,
+                   "--out", str((OUT / config).relative_to(ROOT))]
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        log += done.stdout + done.stderr
+        status = status or done.returncode
+        if not (OUT / config / "spec/values.csv").is_file():
+            (ROOT / "build/crossings.log").write_text(log)
+            print(f"crossings: signoff wrote no values for {config}; see build/crossings.log", file=sys.stderr)
+            return 1
+    (ROOT / "build/crossings.log").write_text(log)
+    print(log[-3000:])
+    write_table(log)
+    return status
 
 
 if __name__ == "__main__":
