@@ -231,14 +231,14 @@ spiceprefix=X
 }
 T {diode, sets the pmos starve current} 125 68 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 340 0 0 {name=M2
-l=140u
+l=115u
 w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {reference, long gate keeps the delay flat over corners. 140u puts the strobe 16 ns after the edge at slow_cold, once the packet has landed} 125 348 0 0 0.15 0.15 {}
+T {reference, long gate keeps the delay flat over corners. 115u: strobe 13 ns after the edge at slow_cold, once the packet has landed, and under 18 ns hot, so a decision still beats the next edge} 125 348 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 80 340 0 0 {name=l1 sig_type=std_logic lab=pd_b}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 60 0 0 {name=M3
 l=1u
