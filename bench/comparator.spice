@@ -40,7 +40,7 @@ xload2 load2 out vdrive 0 sg13g2_inv_1
 * The strobe rests high, so the operating point is itself a decision, on a zero input. The latch is started
 * low so that the first strobe has to move out.
 .ic v(xdut.ln)=0 v(xdut.q)=0
-.save v(strobe) v(out) v(inp) i(vdd)
+.save v(ck) v(strobe) v(out) v(inp) i(vdd)
 .tran 20p {tstart+6*tclk}
 
 * strobe edge and decision, each within its own half period
@@ -63,6 +63,18 @@ xload2 load2 out vdrive 0 sg13g2_inv_1
 .meas tran strobe8 when v(strobe)={vdd/2} rise=1 from={tstart+4*tclk} to={tstart+4*tclk+0.5*tclk}
 .meas tran out8 when v(out)={vdd/2} rise=1 from={tstart+4*tclk} to={tstart+4*tclk+0.5*tclk}
 .meas tran t_resolve_ns param='1e9*max(max(max(max(max(max(max(max(out0-strobe0, out1-strobe1), out2-strobe2), out3-strobe3), out4-strobe4), out5-strobe5), out6-strobe6), out7-strobe7), out8-strobe8)'
+
+* CLK edge to the latched decision, which the next edge must capture
+.meas tran edge0 when v(ck)={vdd/2} cross=1 from={tstart+0*tclk-1n} to={tstart+0*tclk+2n}
+.meas tran edge1 when v(ck)={vdd/2} cross=1 from={tstart+0.5*tclk-1n} to={tstart+0.5*tclk+2n}
+.meas tran edge2 when v(ck)={vdd/2} cross=1 from={tstart+1*tclk-1n} to={tstart+1*tclk+2n}
+.meas tran edge3 when v(ck)={vdd/2} cross=1 from={tstart+1.5*tclk-1n} to={tstart+1.5*tclk+2n}
+.meas tran edge4 when v(ck)={vdd/2} cross=1 from={tstart+2*tclk-1n} to={tstart+2*tclk+2n}
+.meas tran edge5 when v(ck)={vdd/2} cross=1 from={tstart+2.5*tclk-1n} to={tstart+2.5*tclk+2n}
+.meas tran edge6 when v(ck)={vdd/2} cross=1 from={tstart+3*tclk-1n} to={tstart+3*tclk+2n}
+.meas tran edge7 when v(ck)={vdd/2} cross=1 from={tstart+3.5*tclk-1n} to={tstart+3.5*tclk+2n}
+.meas tran edge8 when v(ck)={vdd/2} cross=1 from={tstart+4*tclk-1n} to={tstart+4*tclk+2n}
+.meas tran t_decision_ns param='1e9*max(max(max(max(max(max(max(max(out0-edge0, out1-edge1), out2-edge2), out3-edge3), out4-edge4), out5-edge5), out6-edge6), out7-edge7), out8-edge8)'
 
 * tap disturbance once the flips have settled
 .meas tran kick0 pp v(inp) from={tstart+4.5*tclk-1n} to={tstart+4.5*tclk+0.5*tclk-1n}
