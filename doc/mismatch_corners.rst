@@ -10,8 +10,8 @@ left out of the statistics, and the script then fails. Sigma is the sample stand
 =========  =======  ==============  ========  ==========  ==================  ==================  =========  ============
 corner     samples  without figure  mean (V)  sigma (mV)  mean - 3 sigma (V)  mean + 3 sigma (V)  least (V)  greatest (V)
 =========  =======  ==============  ========  ==========  ==================  ==================  =========  ============
-slow_cold  0        30              none      none        none                none                none       none
-fast_hot   30       0               2.4069    17.1        2.3555              2.4583              2.3663     2.4506
+slow_cold  30       0               2.3782    16.3        2.3294              2.4270              2.3368     2.4103
+fast_hot   30       0               2.4088    16.6        2.3591              2.4585              2.3708     2.4526
 =========  =======  ==============  ========  ==========  ==================  ==================  =========  ============
 
 Samples
@@ -27,34 +27,34 @@ Where a sample has no figure, its cell gives the reason.
 ======  ====================  ===================
 sample  slow_cold vavg_v (V)  fast_hot vavg_v (V)
 ======  ====================  ===================
-1       not run               2.3944
-2       not run               2.4054
-3       not run               2.4301
-4       not run               2.3942
-5       not run               2.4015
-6       not run               2.3944
-7       not run               2.4134
-8       not run               2.4222
-9       not run               2.4016
-10      not run               2.4014
-11      not run               2.4134
-12      not run               2.4017
-13      not run               2.3947
-14      not run               2.4283
-15      not run               2.3818
-16      not run               2.4178
-17      not run               2.3767
-18      not run               2.3663
-19      not run               2.3945
-20      not run               2.4134
-21      not run               2.4135
-22      not run               2.4177
-23      not run               2.4217
-24      not run               2.4011
-25      not run               2.4054
-26      not run               2.4216
-27      not run               2.4137
-28      not run               2.4506
-29      not run               2.3944
-30      not run               2.4213
+1       2.3642                2.3956
+2       2.3854                2.4035
+3       2.4020                2.4272
+4       2.3814                2.4021
+5       2.3797                2.4035
+6       2.3550                2.3955
+7       2.3829                2.4177
+8       2.3974                2.4191
+9       2.3869                2.4036
+10      2.3722                2.4035
+11      2.3706                2.4113
+12      2.3726                2.4035
+13      2.3673                2.3956
+14      2.3911                2.4254
+15      2.3591                2.3873
+16      2.3897                2.4190
+17      2.3511                2.3793
+18      2.3368                2.3708
+19      2.3718                2.3957
+20      2.3844                2.4195
+21      2.3903                2.4178
+22      2.3885                2.4196
+23      2.3970                2.4254
+24      2.3662                2.4020
+25      2.3723                2.4036
+26      2.3951                2.4255
+27      2.3796                2.4180
+28      2.4103                2.4526
+29      2.3619                2.3956
+30      2.3843                2.4253
 ======  ====================  ===================
