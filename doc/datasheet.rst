@@ -89,15 +89,13 @@ high, MIM low) and fast_hot (ff, 1.32 V, 85 C, rhigh low, MIM high), with the ki
 Electrical characteristics
 --------------------------
 
-The figures come from one run of the project's test command (``make check`` on a clean clone of
-commit 07ecf29, ``signoff run`` on both configurations), except the no-load regulation figures, whose
-runs were lengthened from 9 to 11 us after it. Those come from ``make check`` on a clean clone of
-commit 2867d20, which gave SIGNOFF PASS on both configurations and every other figure the same. The pump core in every
-whole-macro row and in the pump bench is Magic's extraction of the drawn core; the clock driver,
-comparator, divider and park switch are simulated from their schematics. The controller's clock gate
-and the gates that drive en, hold and the clock gate's enable are kit-cell transistors in every
-whole-macro run, and its four registers and their next-state logic run in Icarus inside ngspice
-(d_cosim) from the same synthesised netlist, with their Liberty leakage added to the supply figures.
+The figures come from one run of CI (``.ci/run`` on a clean clone of commit c3b2de3, ``signoff run``
+on both configurations). The pump core in every whole-macro row and in the pump bench is Magic's
+extraction of the drawn core; the clock driver, comparator, divider and park switch are simulated
+from their schematics. The controller's clock gate and the gates that drive en, hold and the clock
+gate's enable are kit-cell transistors in every whole-macro run, and its four registers and their
+next-state logic run in Icarus inside ngspice (d_cosim) from the same synthesised netlist, with their
+Liberty leakage added to the supply figures.
 
 .. list-table::
    :header-rows: 1
@@ -111,67 +109,79 @@ whole-macro run, and its four registers and their next-state logic run in Icarus
      - bench
    * - wake-up time from PD release, 10 uA
      - 4 us
-     - 0.751 us
-     - 1.352 us
-     - 0.551 us
+     - 0.750 us
+     - 1.351 us
+     - 0.550 us
      - wakeup
    * - VOUT averaged over 1 us from 1 us after READY, 10 uA
      - 2.25 to 2.55 V
-     - 2.407 V
-     - 2.394 V
-     - 2.403 V
+     - 2.391 V
+     - 2.382 V
+     - 2.404 V
      - wakeup
    * - ripple, 10 uA
      - 200 mV
-     - 126 mV
-     - 85 mV
+     - 86 mV
+     - 55 mV
      - 114 mV
      - wakeup
    * - lowest and highest 1 us average, no load
      - 2.25 to 2.55 V
-     - 2.383 to 2.450 V
-     - 2.382 to 2.454 V
-     - 2.386 to 2.467 V
+     - 2.382 to 2.447 V
+     - 2.381 to 2.427 V
+     - 2.385 to 2.466 V
      - regulation
    * - 1 us average, 10 uA
      - 2.25 to 2.55 V
-     - 2.398 V
-     - 2.392 V
-     - 2.414 V
+     - 2.399 V
+     - 2.382 V
+     - 2.416 V
      - regulation
    * - 1 us average, 20 uA
      - 2.25 to 2.55 V
-     - 2.396 V
-     - 2.371 V
-     - 2.398 V
+     - 2.382 V
+     - 2.370 V
+     - 2.401 V
      - regulation
    * - mismatch, mean -3 to +3 sigma of 30 samples, 10 uA
      - 2.25 to 2.55 V
-     - 2.350 to 2.460 V (mean 2.405 V, sigma 18.3 mV)
+     - 2.344 to 2.444 V (mean 2.395 V, sigma 16.7 mV)
      -
      -
      - regulation
-   * - packets for one droop, no load
+   * - packets for one droop, no load and 10 uA
      - 1
      - 1
      - 1
+     - 1
+     - regulation
+   * - packets for one droop after READY, 10 uA
+     - 1
+     - 1
+     - 1
+     - 1
+     - wakeup
+   * - packets for one droop, 20 uA (printed)
+     -
+     - 1
+     - 2
      - 1
      - regulation
    * - switch well forward bias in regulation, 0 and 20 uA
      - 400 mV
-     - 274 mV
-     - 200 mV
-     - 359 mV
+     - 269 mV
+     - 223 mV
+     - 365 mV
      - regulation
    * - switch well forward bias flat out, VOUT 1.5 to 2.4 V
      - 400 mV
      - 243 mV
-     - 197 mV
+     - 198 mV
      - 317 mV
      - pump (pump_core configuration)
    * - standby current, 100 nA load
      - 10 uA
-     - 8.36 uA
+     - 8.44 uA
      -
      -
      - standby
@@ -179,29 +189,29 @@ whole-macro run, and its four registers and their next-state logic run in Icarus
      - 1 uA
      - 0.073 uA
      - 0.077 uA
-     - 0.268 uA
+     - 0.273 uA
      - powerdown
    * - largest voltage across a device's terminals
      - 3.3 V
-     - 2.60 V
-     - 2.54 V
-     - 2.62 V
+     - 2.51 V
+     - 2.49 V
+     - 2.52 V
      - stress
    * - highest VOUT after a PD pulse of 2 ns, 10 ns or 500 ns, 10 uA
      - 2.65 V
-     - 2.470 V
-     - 2.429 V
-     - 2.454 V
+     - 2.428 V
+     - 2.403 V
+     - 2.457 V
      - pdpulse
    * - back within 2.15 to 2.65 V after a PD pulse
      - 4 us
-     - 0.708 us
+     - 0.731 us
      - 1.233 us
-     - 0.505 us
+     - 0.555 us
      - pdpulse
    * - efficiency at 20 uA (stretch)
      - 35%
-     - 41.9%
+     - 41.6%
      -
      -
      - efficiency
@@ -213,13 +223,19 @@ whole-macro run, and its four registers and their next-state logic run in Icarus
      - pump (pump_core configuration)
    * - comparator decision, 1 mV and 50 uV
      - 25 ns
-     - 2.68, 3.68 ns
-     - 3.99, 5.22 ns
-     - 2.75, 3.64 ns
+     - 2.77, 3.97 ns
+     - 4.17, 5.65 ns
+     - 2.79, 3.92 ns
+     - comparator (schematic)
+   * - CLK edge to the comparator's decision, 1 mV and 50 uV
+     - 24 ns
+     - 14.2, 15.4 ns
+     - 17.6, 19.1 ns
+     - 17.0, 18.1 ns
      - comparator (schematic)
    * - comparator offset, sigma of 30 samples, strobed and fed as in the loop
      - 5 mV
-     - 4.95 mV
+     - 4.93 mV
      -
      -
      - offset (schematic)
@@ -231,24 +247,24 @@ whole-macro run, and its four registers and their next-state logic run in Icarus
      - divider (schematic)
    * - model's wake-up against the transistors'
      - 15% (tt)
-     - 3.24%
-     - 3.60%
-     - 4.18%
+     - 3.37%
+     - 3.69%
+     - 4.33%
      - model (tt); model against wakeup
 
-The standby current divides into clock driver 3.52 uA, comparator 4.18 uA, pump input 0.41 uA and
+The row of the CLK edge to the comparator's decision comes from the comparator bench once its edge
+measure was added after that run (``signoff sim signoff/medboost.toml comparator`` at the three
+corners on commit dbc8f11); it is 22.4 and 24.6 ns at the slow_hot crossing (doc/crossings.rst).
+The standby current divides into clock driver 3.56 uA, comparator 4.18 uA, pump input 0.46 uA and
 controller 0.24 uA (its clock gate and gates on transistors, plus 0.0024 uA of Liberty leakage for
 its registers), and the divider draws 0.26 uA from VOUT. In the first packets of a wake-up the
-switch wells see up to 405, 361 and 471 mV of forward bias at tt, slow_cold and fast_hot (wakeup
-bench, printed without a limit, since the specification's row covers flat out and regulation; 405.2,
-360.7 and 470.7 mV in the run above), and
-517 to 580 mV on the schematic core in hand-run copies of those decks (the extraction lacks the
-schematic's estimated isolation junctions; doc/failures.rst, "Isolation box stops the transient").
-Sweeps of load, supply, temperature and PD pulse length on transistors are in doc/sweeps.rst, and
-the crossings in doc/crossings.rst, last made on commit 1826f31. They were not made again after the
-comparator's strobe buffer and the divider's lower trip, which moved the regulated averages by 11 to
-20 mV (doc/failures.rst, "Figures before and after the cost cuts and the repairs"), so their
-averages sit that much above the figures here.
+switch wells see up to 405, 361 and 466 mV of forward bias at tt, slow_cold and fast_hot (wakeup
+bench, printed without a limit, since the specification's row covers flat out and regulation), and
+517 to 580 mV on the schematic core in hand-run copies of those decks before the changes of this run
+(the extraction lacks the schematic's estimated isolation junctions; doc/failures.rst, "Isolation
+box stops the transient"). Sweeps of load, supply, temperature and PD pulse length on transistors
+are in doc/sweeps.rst, the corner crossings of the block benches in doc/crossings.rst, and the
+mismatch run at slow_cold and fast_hot in doc/mismatch_corners.rst.
 
 Noise
 -----
@@ -267,10 +283,9 @@ Curves
 ------
 
 The curves are drawn by scripts/datasheet_plots.py (``make datasheet_plots``) from the run folders of
-the CI run of commit 754b884 and of ``make sweeps`` (commit 1826f31). They were not drawn again after
-the comparator's strobe buffer and the divider's lower trip, so their regulated levels sit 11 to 20 mV
-above the table's, and the standby bar 0.5 uA below it. Every curve is from transistors, with the pump
-core extracted and the other blocks from their schematics.
+the CI run of commit c3b2de3 and of ``make sweeps`` on commit dbc8f11, whose circuits are the same.
+Every curve is from transistors, with the pump core extracted and the other blocks from their
+schematics.
 
 .. image:: datasheet_wakeup.png
 
@@ -350,11 +365,11 @@ Stopped clock
 Verification status
 -------------------
 
-Every row of the specification's table holds at the three corners in the runs above, and the
-mismatch row holds over its 30 samples. In the ``make check`` run of 07ecf29 the row packets per droop
-had no figure at slow_cold, because the no-load run was too short for its first packet; with the runs
-lengthened, ``make check`` of 2867d20 gave SIGNOFF PASS on both configurations. The parts of the specification that are not met (among them CI's CPU
-time) and the checks that signoff can't make on this design are listed with their reasons in
-signoff/pending.
+Every row of the specification's table holds at the three corners in the run above, and the
+mismatch row holds over its 30 samples, which also all finish at slow_cold and fast_hot
+(doc/mismatch_corners.rst). That run gave SIGNOFF PASS on both configurations.
+The parts of the specification that are not met (among them
+CI's time on a 2-core machine once the twin is built) and the checks that signoff can't make on this
+design are listed with their reasons in signoff/pending.
 The design failures and their fixes are in doc/failures.rst and the design reviews in
 doc/design_review.rst.

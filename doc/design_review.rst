@@ -451,3 +451,72 @@ on the cost plan follow.
        power-down figures, which print it (ileak_liberty_ua).
      - tests/test_cells_to_spice.py (the split); standby row (8.356 uA at tt, 0.0024 uA of it the registers' Liberty leakage); packet_per_droop at
        fast_hot
+
+Review of the landed cost round
+-------------------------------
+
+The landed project was run whole on a clean clone on two cores, its regulation and wake-up
+waveforms were read at every corner, and held-out cases of power-down pulses, stopped and slowed
+clocks, load and supply steps and full-load wake-up were run at fast_hot, slow_hot, slow_cold and a
+fast, low-supply, hot crossing. All of those passed. The mismatch regulation was also run at
+slow_cold and fast_hot. One reader with no part in the plan read the twin's plan and the cost round
+against the budgets. The ids are those of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - Under load one droop draws two or three packets: at 10 uA two in every droop at slow_cold
+       and in 3 of 12 droops of the tt wake-up after READY, at 20 uA two at tt and three at
+       slow_cold. medboost's ripple stays under its 200 mV, but the twin's tt packet of 54 mV twice
+       would exceed its 100 mV.
+     - high
+     - The decision saw 5 to 31% of the packet before it at slow_cold, through three lags in series
+       (doc/failures.rst, "One droop drew two packets under load"). The comparator's input filter is
+       now 5.2 kOhm (1.6 ns), the strobe rises 10.9 to 14.3 ns after the edge at the three corners
+       instead of 9.5 to 12.1 ns, and the divider's top switch is 8 um wide, so the decision sees 85
+       to 87% of the packet at slow_cold. A later strobe would see more, but at slow_hot the
+       decision must still beat the next edge ("Strobe too late at slow_hot"). The twin's ripple
+       budget at tt is part of its own build.
+     - packet_per_droop at 0 and 10 uA at every corner (regulation bench); packet_per_droop_wakeup
+       at every corner (wakeup bench); burst_max printed at 20 uA; decision_in_half_period at 1 mV
+       and 50 uV (comparator bench), also at the crossings (``make crossings``)
+   * - R2
+     - The mismatch regulation at fast_hot and 10 uA stopped with 'timestep too small' in 2 of 30
+       samples; CI runs the mismatch at tt only, so nothing showed that every run must finish.
+     - medium
+     - The comparator's output latch nodes had no wire load, so after a slow decision the step had
+       grown to the 0.2 ns cap as the latch flipped. Each now carries an estimated 5 fF
+       (doc/failures.rst, "Comparator output latch crossed in one step"). reltol stays at 1e-4.
+     - ``make mismatch_corners``, 30 samples at slow_cold and fast_hot, every sample finishing
+       (doc/mismatch_corners.rst)
+   * - R3
+     - With the twin, CI on 2 cores would take about 210 minutes against 120; even with a clock
+       driver that cost nothing both proofs would need 107 to 129 minutes of two cores.
+     - high
+     - No fix. CI is held to 90 minutes on the project's 8-core machine, with medboost's two
+       configurations at most 14,500 CPU seconds of ngspice and the twin's at most 12,000, and the
+       pending row ci_time states the 2-core case.
+     - CPU log per configuration in CI (scripts/cpu_times.py); CI's time on this machine in each
+       closing note
+   * - R4
+     - ``make check`` started each configuration's ``signoff run`` side by side, each on every core,
+       so with three configurations a 1,000 CPU-second run would get a third of a core and pass its
+       bench's wall-time limit.
+     - medium
+     - ``make check`` runs the configurations one after another, each on every core. Every bench
+       sets its minutes to at least five times its longest run here.
+     - CPU log: each bench's longest run against its minutes, at least 2.5 times
+   * - R5
+     - The CPU log compared the sum of all configurations with 5,500 and logged the block benches in
+       elapsed seconds, which grow with the runs that share the cores.
+     - low
+     - Every deck prints its own ngspice process's CPU seconds, the block benches too, and a run
+       without one fails the log. Each budget group is printed against its own budget.
+     - CPU log in CI; tests/test_cpu_times.py

@@ -787,13 +787,146 @@ had seen at the strobe was taken from the same runs, with each change added in t
      - 0.96 to 0.98
      - 1
 
-All three changes are kept. The filter's capacitor is unchanged, so the tap's capacitance and the
-divider's compensation stay as they were. The strobe now rises 13.5 to 14.2 ns after ck at tt, 16.1
-to 16.5 ns at slow_cold and 17.0 to 18.2 ns at fast_hot (clock bench), against 9.7 to 12.4 ns
-before. The delay line's long reference is weakest at fast_hot, so the strobe comes latest where
-the packet lands first, which costs margin but no decision: a 50 uV input resolves in 5.49 ns at
-slow_cold and 3.78 ns at fast_hot (comparator bench), and a decision that comes too late for the
-next edge holds a transition back but never cuts a phase short (clock bench, held_mv). The
-comparator's offset over 30 samples is 4.94 mV against 4.95 mV before, and its kickback at the tap
-in the comparator bench rose to 0.40 mV at tt and 0.50 mV at fast_hot. The same three changes
-serve the twin's comparator, whose strobe comes from the same clock driver.
+All three changes are kept, the strobe's reference at 115 um rather than 140 um (next note), where
+the decision sees 0.85 to 0.87 of each packet at slow_cold, 0.94 to 0.96 at slow_hot and 0.77 to
+0.81 at slow_cold with low rhigh and high MIM, with one packet for each droop in all three. The
+filter's capacitor is unchanged, so the tap's capacitance and the divider's compensation stay as
+they were. The strobe now rises 10.9 to 11.5 ns after ck at tt, 13.3 to 13.5 ns at slow_cold and
+13.2 to 14.3 ns at fast_hot (clock bench), against 9.5 to 9.9, 11.7 and 11.2 to 12.1 ns before, and
+the packet current left at the strobe fell from 10.2, 14.2 and 2.6% of its peak to 6.2, 8.7 and
+1.4%. A decision that comes too late for the next edge holds a transition back but never cuts a
+phase short (clock bench, held_mv). The comparator's offset over 30 samples is 4.94 mV against 4.95
+mV before, and its kickback at the tap in the comparator bench rose from 0.16 to 0.40 mV at tt and
+from 0.22 to 0.52 mV at fast_hot. The same three changes serve the twin's comparator, whose strobe
+comes from the same clock driver.
+
+Strobe too late at slow_hot
+---------------------------
+
+The strobe's delay line is starved by a current from a 140 um long NMOS, whose current falls with
+temperature, and the leakage of the delay line's small devices takes a larger share of that current
+when hot. The delay was 16.1 to 16.5 ns at slow_cold and 17.0 to 18.2 ns at fast_hot, but the block
+benches at the crossings (``make crossings``) found 20.5 to 21.8 ns at slow_hot (ss, 1.08 V, 85 C)
+and 20.2 ns at fast devices, 1.08 V and 85 C. At slow_hot the comparator then decided after the
+next CLK edge, so the comparator bench's measures found no decision in their half period, and the
+whole-macro regulation run at slow_hot and 10 uA (``signoff sim build/crossings_medboost.toml
+regulation --corner slow_hot``) drew two packets in some droops (9 packets in 6 droops, 89.8 mV of
+ripple). With the reference at 125 um slow_hot's strobe came at 18.8 to 19.9 ns and a 50 uV decision
+still missed the edge. At 115 um the strobe rises 8.3 to 17.9 ns after ck over the three corners and
+the five crossings, latest at slow_hot, where a 1 mV decision ends 22.4 ns and a 50 uV one 24.6 ns
+after the edge (rows decision_in_half_period, doc/crossings.rst), and the slow_hot regulation run
+draws one packet for each droop (8 droops, 64.1 mV of ripple). The 50 uV figure misses its row's
+24 ns by 0.6 ns, though it stays inside the half period, and stands in signoff/pending. The delay's spread over temperature is left as it is. A reference that rises with
+temperature would centre it better, but a resistor reference of the same current needs about
+3 MOhm of rhigh.
+
+Comparator output latch crossed in one step
+-------------------------------------------
+
+The 30 mismatch samples at fast_hot and 10 uA stopped with 'timestep too small' in sample 10 at
+0.3099 us and in sample 22 at 3.43 ns, while slow_cold finished all 30. Both stops came as the
+comparator's output latch began to flip at the end of a packet decision. At fast_hot a decision near
+the threshold takes 2 to 3 ns from the strobe, and while the StrongARM's nodes hang near 0.45 V
+nothing else in the macro moves, so the step grows to the 0.2 ns cap. q and qb carried only the kit
+devices' own charges, which the truncation-error control follows loosely. A full 0.2 ns step took q
+from 1.31 to 1.22 V, Newton's iteration failed on the next one, and no shorter step recovered
+(Solver stops at the strobe).
+
+Which decision stops depends on where the steps fall. Sample 10's first packet decision, at 57.9 ns,
+followed the same waveforms and went through. With the step cap at 0.19 or 0.21 ns both samples ran
+to their end, and a step forced to end 5 to 199.9999 ps after sample 10's last point went through
+where the 200 ps step stopped. Sample 22 stopped before the first CLK edge because the settled state
+ends 5 ns after a CLK edge, so at fast_hot the strobe of that edge comes 1.6 ns into the run. The
+operating point converged without stepping, with the comparator in precharge and the start latches
+holding their levels.
+
+q and qb now carry an estimated 5 fF wire load each, as the comparator's other short nets do, and
+the step falls to 60 to 130 ps as q begins to move. On the comparator with its 22 kOhm filter all
+30 fast_hot samples then gave a figure (mean 2.407 V, sigma 17.1 mV), the 28 samples that had
+finished before gave the same averages and packet counts, the tt run at 10 uA gave the same figures
+with 0.01 mV more ripple, and the comparator bench's decision times rose by 0.08 to 0.30 ns.
+``make mismatch_corners`` runs the 30 samples at slow_cold and fast_hot on the present design and
+writes doc/mismatch_corners.rst, failing when a sample gives no figure.
+
+Block benches logged elapsed time
+---------------------------------
+
+The block benches are batch decks with chained measures, and the CPU log read their ngspice
+'Total analysis time', which is elapsed time. ngspice's acct printout and its rusage command give
+only elapsed time here. A control section with only a shell line runs before the batch analysis, and
+one with a run line makes ngspice run the analysis a second time afterwards, in which the chained
+measures fail. Each block bench now ends with a control section that runs the analysis, prints its
+ngspice process's CPU seconds (scripts/ngspice_cpu.py) and quits with the simulator's status, and
+saves its par() nodes by name, since a run started from a control section keeps only the saved
+vectors. Every printed figure of the divider, comparator, clock, bipolar, noise, pump and offset
+benches was the same before and after at tt.
+
+Figures before and after one packet per droop
+---------------------------------------------
+
+``make check`` on a clean clone of 5da11a7 (SIGNOFF PASS on both configurations) and ``.ci/run`` on
+a clean clone of c3b2de3 were compared row by row in signoff's values.csv. Between them lie the
+changes of "One droop drew two packets under load" and "Strobe too late at slow_hot", the
+comparator's latch wire loads ("Comparator output latch crossed in one step"), and new model
+parameters. The figures that moved by more than 2 mV, 2% or one count are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 30 42
+
+   * - row
+     - before, after
+     - reason
+   * - ripple
+     - tt 126.4 to 85.7 mV, slow_cold 85.3 to 54.9 mV
+     - One packet per droop. fast_hot drew one packet per droop before too (114.2 and 113.9 mV).
+   * - function (VOUT 1 us after READY)
+     - tt 2.4066 to 2.3905 V, slow_cold 2.3941 to 2.3816 V
+     - The second packet of a droop had lifted the average.
+   * - regulation_low and regulation_high under load
+     - tt 20 uA 2.3961 to 2.3820 V; slow_cold 10 uA 2.3919 to 2.3819 V; fast_hot 10 and 20 uA
+       2.4135 and 2.3975 to 2.4158 and 2.4011 V
+     - One packet per droop at tt and slow_cold. At slow_cold and 20 uA the pump runs two slots in
+       three, so droops still draw two packets there (burst_max 2, 23 packets in 16 droops). The
+       fast_hot rise of 2 to 4 mV was not traced.
+   * - regulation_high, no load
+     - slow_cold 2.4537 to 2.4268 V; tt 2.4501 to 2.4474 V
+     - At slow_cold the settled start drew two packets in its first 50 ns before (ahead of the
+       measured window) and none now, so the run starts lower; its packets come at 4.63 and
+       10.78 us instead of 9.28 us.
+   * - regulation_mismatch (upper end of mean +- 3 sigma)
+     - 2.4597 to 2.4445 V (mean 2.405 to 2.395 V, sigma 18.3 to 16.7 mV)
+     - The same cause. The lower end is 2.344 V against 2.350 V.
+   * - stress
+     - 2.604, 2.544 and 2.622 V to 2.507, 2.487 and 2.521 V
+     - The stress bench's VOUT peaks after each release fell by up to 70 mV, and the largest pair
+       follows VOUT.
+   * - pd_pulse_peak
+     - tt 2.468 to 2.428 V, slow_cold 2.429 to 2.403 V, fast_hot 10 ns 2.453 to 2.457 V
+     - Fewer packets at the end of the recovery at tt and slow_cold. The 4 mV rise at fast_hot was
+       not traced.
+   * - pd_pulse_average
+     - slow_cold 2.394 to 2.396 V before, 2.381 V after; tt 2.392 and 2.400 V to 2.390 and 2.391 V
+     - One packet per droop at 10 uA.
+   * - pd_pulse_recovery
+     - tt 0.707 to 0.731 us; fast_hot 10 ns and 0.5 us 0.505 to 0.555 us
+     - The time to re-enter 2.15 V moves by one CLK half period or one period with the later strobe.
+   * - comparator_resolve and comparator_resolve_50u
+     - 1 mV: 2.684 and 3.994 to 2.769 and 4.170 ns at tt and slow_cold; 50 uV: 3.677, 5.222 and
+       3.641 to 3.970, 5.654 and 3.916 ns
+     - The latch nodes' 5 fF wire loads. With the shorter filter alone the 1 mV decisions had been
+       faster (2.55 and 3.86 ns).
+   * - powerdown_current
+     - fast_hot 0.2678 to 0.2733 uA
+     - Leakage of the wider divider top switch.
+   * - model_wakeup, model_regulation
+     - 3.24 to 3.37%; slow_cold 2.3795 to 2.3767 V
+     - New model parameters (strobe delay 9.8 to 11.4 ns at tt, divider lag 2.4 to 0.7 ns).
+   * - well_forward_bias_regulation
+     - slow_cold 0 uA 199.8 to 223.0 mV, 20 uA 187.9 to 178.7 mV; tt 0 uA 273.7 to 268.8 mV, 20 uA
+       267.6 to 251.7 mV; fast_hot 0 uA 359.0 to 365.1 mV
+     - Each figure is the worst single packet of its run, so it follows which packets a run draws.
+
+The rows packet_per_droop at 10 uA and packet_per_droop_wakeup are new and read 1 at every corner.
+The rows decision_in_half_period at 1 mV and 50 uV (comparator bench) were added after that run. The
+pump core's configuration moved by 0.1% or less in every figure.

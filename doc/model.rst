@@ -76,10 +76,10 @@ sg13g2_lgcp_1.sv stands in for the kit's clock gate, whose Verilog view Icarus r
 Parameters
 ----------
 
-The model bench of the ``make check`` run of commit 07ecf29 gave these values (the same runs as the
-agreement table below), after the comparator's strobe buffer and the divider's lower trip. The
-pump's current at 2.4 V lies within 3% of the pump bench's figures in that run (57.6, 31.2 and
-89.0 uA).
+The model bench of the ``.ci/run`` on a clean clone of commit c3b2de3 gave these values (the same
+runs as the agreement table below), after the later strobe, the shorter comparator input filter and
+the wider divider top switch. The pump's current at 2.4 V lies within 3.5% of the pump bench's
+figures in that run (57.5, 31.2 and 89.1 uA).
 
 .. list-table::
    :header-rows: 1
@@ -92,18 +92,18 @@ pump's current at 2.4 V lies within 3% of the pump bench's figures in that run (
    * - pump output current at 2.4 V
      - uA
      - 56.4
-     - 30.2
+     - 30.1
      - 88.2
    * - output_capacitance
      - pF
-     - 4.02
+     - 4.03
      - 3.92
-     - 4.34
+     - 4.30
    * - packet_time_constant
      - ns
-     - 3.31
+     - 3.30
      - 4.59
-     - 2.68
+     - 2.67
    * - phase_delay
      - ns
      - 3.53
@@ -111,29 +111,29 @@ pump's current at 2.4 V lies within 3% of the pump bench's figures in that run (
      - 2.95
    * - strobe_delay
      - ns
-     - 9.84
-     - 12.01
-     - 11.78
+     - 11.36
+     - 13.64
+     - 13.82
    * - comparator_delay
      - ns
-     - 2.23
-     - 3.15
-     - 2.09
+     - 2.20
+     - 3.16
+     - 2.01
    * - comparator_offset
      - mV
-     - 0.20
-     - 0.24
-     - 0.24
+     - 0.21
+     - -0.19
+     - -0.18
    * - divider_ratio
      - 
-     - 0.25236
-     - 0.25239
-     - 0.25224
+     - 0.25242
+     - 0.25244
+     - 0.25233
    * - divider_coupling
      - 
-     - 0.25249
-     - 0.25136
-     - 0.25341
+     - 0.25270
+     - 0.25160
+     - 0.25361
    * - divider_resistance
      - MOhm
      - 9.41
@@ -141,19 +141,19 @@ pump's current at 2.4 V lies within 3% of the pump bench's figures in that run (
      - 6.16
    * - divider_time_constant
      - us
-     - 7.10
-     - 8.54
-     - 5.09
+     - 7.09
+     - 8.53
+     - 5.08
    * - divider_lag
      - ns
-     - 2.40
-     - 2.54
-     - 2.51
+     - 0.72
+     - 0.75
+     - 0.74
    * - divider_capacitance
      - pF
-     - 0.777
-     - 0.712
-     - 0.840
+     - 0.831
+     - 0.763
+     - 0.899
    * - park_resistance
      - Ohm
      - 671
@@ -161,14 +161,14 @@ pump's current at 2.4 V lies within 3% of the pump bench's figures in that run (
      - 529
    * - running_supply_current
      - uA
-     - 9.98
-     - 7.63
-     - 13.36
+     - 9.96
+     - 7.58
+     - 12.60
    * - load capacitor of the benches
      - pF
-     - 19.48
-     - 17.56
-     - 21.42
+     - 19.44
+     - 17.54
+     - 21.38
 
 Use
 ---
@@ -223,14 +223,14 @@ strobe") fails the bench; it is not run again.
 Agreement with the transistors
 ------------------------------
 
-Each model column is one run of the model bench in the ``make check`` run of commit 07ecf29, with
-that run's
-parameters. At tt the transistor column is the bench's own transistor wake-up (extracted pump core,
-the other blocks from their schematics) on the same stimulus, 10 uA load. At slow_cold and fast_hot
-it is the wakeup bench of the same run, which releases PD at 0.5 us instead of 0.2 us and measures
-its average and ripple over other windows, so only its wake-up and READY times stand beside the
-model's. The model's average, ripple and supply current are taken over the last microsecond of its
-run, 1.5 to 2.5 us after release.
+Each model column is one run of the model bench in the ``.ci/run`` on a clean clone of commit
+c3b2de3, with that run's parameters. At tt the transistor column is the bench's own transistor
+wake-up (extracted pump core, the other blocks from their schematics) on the same stimulus, 10 uA
+load.
+At slow_cold and fast_hot it is the wakeup bench of the same run, which releases PD at 0.5 us
+instead of 0.2 us and measures its average and ripple over other windows, so only its wake-up and
+READY times stand beside the model's. The model's average, ripple and supply current are taken over
+the last microsecond of its run, 1.5 to 2.5 us after release.
 
 .. list-table::
    :header-rows: 1
@@ -243,12 +243,12 @@ run, 1.5 to 2.5 us after release.
      - fast_hot model
      - fast_hot transistors (wakeup)
    * - wake-up (us)
-     - 0.775
-     - 0.751
-     - 1.400
-     - 1.352
+     - 0.776
+     - 0.750
+     - 1.401
+     - 1.351
      - 0.574
-     - 0.551
+     - 0.550
    * - READY after release (us)
      - 0.921
      - 0.921
@@ -257,43 +257,41 @@ run, 1.5 to 2.5 us after release.
      - 0.671
      - 0.671
    * - VOUT at READY (V)
-     - 2.416
-     - 2.444
+     - 2.414
      - 2.402
+     - 2.399
      -
      - 2.425
      -
    * - average (V)
-     - 2.393
-     - 2.403
-     - 2.380
+     - 2.391
+     - 2.389
+     - 2.377
      -
-     - 2.400
+     - 2.399
      -
    * - ripple (mV)
      - 57
-     - 124
-     - 163
+     - 83
+     - 162
      -
      - 82
      -
    * - VDD current (uA)
-     - 54.6
-     - 50.2
-     - 73.4
+     - 54.5
+     - 52.1
+     - 73.3
      -
-     - 53.2
+     - 52.5
      -
 
-The wake-up time agrees within 3.24% at tt (row model_wakeup, limit 15%), 3.60% at slow_cold and
-4.18% at fast_hot. The bench took 238, 63 and 69 seconds of ngspice (elapsed, on a shared machine). At slow_cold the model settles
-late enough that its last microsecond still holds the end of the wake-up, which is why its ripple
-there is larger.
+The wake-up time agrees within 3.37% at tt (row model_wakeup, limit 15%), 3.69% at slow_cold and
+4.33% at fast_hot. At slow_cold the model settles late enough that its last microsecond still holds
+the end of the wake-up, which is why its ripple there is larger.
 
-The transistors' ripple is larger because a droop there often draws two packets. In a tt run the
-comparator decided low with the tap 7 mV above VREF while the first packet was still arriving, a case
-that the comparator's characterisation on a steady tap does not contain, so the model draws one
-packet per droop.
+Each droop draws one packet on transistors as in the model, but the transistors' ripple at tt
+(83 mV) is still above the model's (57 mV), and READY comes one CLK period later in the model at
+slow_cold than in the wakeup bench. Neither difference has been traced.
 
 Rows
 ----

@@ -14,21 +14,21 @@ Regulated output against load
 =========  ======  ======  ==========  ==========  =========
 corner     iload   vavg_v  vavg_min_v  vavg_max_v  ripple_mv
 =========  ======  ======  ==========  ==========  =========
-tt         2.5e-6  2.4284  2.4211      2.4367      89.38    
-tt         5e-6    2.4220  2.4220      2.4220      83.67    
-tt         1e-5    2.4185  2.4185      2.4185      126.11   
-tt         1.5e-5  2.4258  2.4258      2.4258      131.02   
-tt         2e-5    2.4149  2.4149      2.4149      133.22   
-slow_cold  2.5e-6  2.4139  2.4106      2.4170      65.28    
-slow_cold  5e-6    2.4127  2.4127      2.4127      93.83    
-slow_cold  1e-5    2.4052  2.4052      2.4052      78.12    
-slow_cold  1.5e-5  2.3940  2.3940      2.3940      83.36    
-slow_cold  2e-5    2.3916  2.3916      2.3916      70.16    
-fast_hot   2.5e-6  2.4421  2.4332      2.4465      114.52   
-fast_hot   5e-6    2.4347  2.4347      2.4347      107.13   
-fast_hot   1e-5    2.4245  2.4245      2.4245      108.45   
-fast_hot   1.5e-5  2.4192  2.4192      2.4192      114.92   
-fast_hot   2e-5    2.4126  2.4126      2.4126      116.63   
+tt         2.5e-6  2.4130  2.4051      2.4205      87.47    
+tt         5e-6    2.4071  2.4071      2.4071      83.70    
+tt         1e-5    2.3988  2.3988      2.3988      83.93    
+tt         1.5e-5  2.3877  2.3877      2.3877      80.77    
+tt         2e-5    2.3820  2.3820      2.3820      86.75    
+slow_cold  2.5e-6  2.3985  2.3956      2.4017      59.68    
+slow_cold  5e-6    2.3910  2.3910      2.3910      52.11    
+slow_cold  1e-5    2.3819  2.3819      2.3819      54.99    
+slow_cold  1.5e-5  2.3742  2.3742      2.3742      55.51    
+slow_cold  2e-5    2.3697  2.3697      2.3697      56.33    
+fast_hot   2.5e-6  2.4254  2.4176      2.4309      114.57   
+fast_hot   5e-6    2.4150  2.4150      2.4150      102.70   
+fast_hot   1e-5    2.4158  2.4158      2.4158      111.45   
+fast_hot   1.5e-5  2.4086  2.4086      2.4086      112.12   
+fast_hot   2e-5    2.4011  2.4011      2.4011      109.66   
 =========  ======  ======  ==========  ==========  =========
 
 Efficiency against load
@@ -39,9 +39,9 @@ Efficiency against load
 ======  =====  =======  =======
 corner  iload  ivdd_ua  eta_pct
 ======  =====  =======  =======
-tt      5e-6   28.7193  35.143 
-tt      1e-5   51.6019  39.188 
-tt      2e-5   95.7922  42.034 
+tt      5e-6   29.4906  34.018 
+tt      1e-5   52.0700  38.385 
+tt      2e-5   95.4339  41.610 
 ======  =====  =======  =======
 
 Wake-up against supply
@@ -52,9 +52,9 @@ Wake-up against supply
 ======  ====  =========  ============  =========
 corner  vdd   t_wake_us  vout_ready_v  ripple_mv
 ======  ====  =========  ============  =========
-tt      1.08  1.0260     2.4190        106.71   
-tt      1.2   0.7510     2.4268        129.58   
-tt      1.32  0.6005     2.4144        102.34   
+tt      1.08  1.0254     2.3835        68.84    
+tt      1.2   0.7502     2.3905        85.73    
+tt      1.32  0.5997     2.3996        100.99   
 ======  ====  =========  ============  =========
 
 Wake-up against temperature
@@ -65,9 +65,9 @@ Wake-up against temperature
 ======  ====  =========  ============  =========
 corner  temp  t_wake_us  vout_ready_v  ripple_mv
 ======  ====  =========  ============  =========
-tt      0     0.7741     2.4287        135.64   
-tt      27    0.7510     2.4268        129.58   
-tt      85    0.7274     2.4143        93.03    
+tt      0     0.7517     2.3887        83.09    
+tt      27    0.7502     2.3905        85.73    
+tt      85    0.7263     2.3962        89.44    
 ======  ====  =========  ============  =========
 
 Power-down pulse length
@@ -75,15 +75,15 @@ Power-down pulse length
 
 ``signoff sim signoff/medboost.toml pdpulse --corner fast_hot --at tpd=2e-9,5e-9,1e-8,2e-8,5e-8,1e-7,2e-7,5e-7``
 
-========  ====  ========  =========  ========
-corner    tpd   vpeak_v   t_back_us  vavg_v  
-========  ====  ========  =========  ========
-fast_hot  2e-9  2.4698    0.4823     2.4210  
-fast_hot  5e-9  no value  no value   no value
-fast_hot  1e-8  2.4695    0.4824     2.4208  
-fast_hot  2e-8  2.4692    0.4824     2.4204  
-fast_hot  5e-8  2.4683    0.4825     2.4195  
-fast_hot  1e-7  2.4716    0.5043     2.4239  
-fast_hot  2e-7  2.4712    0.5050     2.4238  
-fast_hot  5e-7  2.4693    0.5045     2.4209  
-========  ====  ========  =========  ========
+========  ====  =======  =========  ======
+corner    tpd   vpeak_v  t_back_us  vavg_v
+========  ====  =======  =========  ======
+fast_hot  2e-9  2.4544   0.5046     2.4048
+fast_hot  5e-9  2.4537   0.5546     2.4035
+fast_hot  1e-8  2.4571   0.5546     2.4060
+fast_hot  2e-8  2.4569   0.5546     2.4059
+fast_hot  5e-8  2.4548   0.5317     2.4055
+fast_hot  1e-7  2.4537   0.5318     2.4044
+fast_hot  2e-7  2.4539   0.5319     2.4049
+fast_hot  5e-7  2.4546   0.5547     2.4059
+========  ====  =======  =========  ======

@@ -46,47 +46,47 @@ The design rests on four points:
 ## Results
 
 doc/datasheet.rst is the reference manual, with every figure at the three corners and the curves. Its
-figures come from one run of the project's test command (`make check` on a clean clone of commit
-07ecf29, `signoff run` on both configurations) with the kit's models at tt (1.2 V, 27 C), slow_cold
-(ss, 1.08 V, 0 C, rhigh high, MIM low) and fast_hot (ff, 1.32 V, 85 C, rhigh low, MIM high); the
-no-load regulation runs, lengthened after it, come from `make check` of commit 2867d20. The pump
-core is drawn, and every whole-macro row and the pump bench simulate Magic's extraction of it; the
-other analog blocks are simulated from their schematics. In every whole-macro run the controller's four registers and their
+figures come from one run of CI (`.ci/run` on a clean clone of commit c3b2de3, `signoff run` on both
+configurations) with the kit's models at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, rhigh high,
+MIM low) and fast_hot (ff, 1.32 V, 85 C, rhigh low, MIM high). The pump core is drawn, and every
+whole-macro row and the pump bench simulate Magic's extraction of it; the other analog blocks are
+simulated from their schematics. In every whole-macro run the controller's four registers and their
 next-state logic run in Icarus inside ngspice (d_cosim), from the same synthesised netlist, while
 its clock gate and the gates that drive en, hold and the clock gate's enable stay kit-cell
 transistors.
 
 | figure | limit | tt | slow_cold | fast_hot | bench | netlist |
 |---|---|---|---|---|---|---|
-| wake-up time, 10 uA | 4 us | 0.751 us | 1.352 us | 0.551 us | wakeup | extracted core |
-| VOUT 1 us after READY, 10 uA | 2.25 to 2.55 V | 2.407 V | 2.394 V | 2.403 V | wakeup | extracted core |
-| ripple, 10 uA | 200 mV | 126 mV | 85 mV | 114 mV | wakeup | extracted core |
-| 1 us averages, 0 to 20 uA | 2.25 to 2.55 V | 2.383 to 2.450 V | 2.371 to 2.454 V | 2.386 to 2.467 V | regulation | extracted core |
-| mismatch, mean -3 to +3 sigma, 10 uA | 2.25 to 2.55 V | 2.350 to 2.460 V | | | regulation | extracted core |
-| standby current, 100 nA load | 10 uA | 8.36 uA | | | standby | extracted core |
-| power-down current | 1 uA | 0.073 uA | 0.077 uA | 0.268 uA | powerdown | extracted core |
-| largest terminal voltage | 3.3 V | 2.60 V | 2.54 V | 2.62 V | stress | extracted core |
-| comparator offset, sigma of 30 samples | 5 mV | 4.95 mV | | | offset | schematic |
-| efficiency at 20 uA (stretch) | 35% | 41.9% | | | efficiency | extracted core |
-| model's wake-up against the transistors' | 15% at tt | 3.2% | | | model | model against extracted core |
+| wake-up time, 10 uA | 4 us | 0.750 us | 1.351 us | 0.550 us | wakeup | extracted core |
+| VOUT 1 us after READY, 10 uA | 2.25 to 2.55 V | 2.391 V | 2.382 V | 2.404 V | wakeup | extracted core |
+| ripple, 10 uA | 200 mV | 86 mV | 55 mV | 114 mV | wakeup | extracted core |
+| packets per droop, 0 and 10 uA and after READY | 1 | 1 | 1 | 1 | regulation, wakeup | extracted core |
+| 1 us averages, 0 to 20 uA | 2.25 to 2.55 V | 2.382 to 2.447 V | 2.370 to 2.427 V | 2.385 to 2.466 V | regulation | extracted core |
+| mismatch, mean -3 to +3 sigma, 10 uA | 2.25 to 2.55 V | 2.344 to 2.444 V | | | regulation | extracted core |
+| standby current, 100 nA load | 10 uA | 8.44 uA | | | standby | extracted core |
+| power-down current | 1 uA | 0.073 uA | 0.077 uA | 0.273 uA | powerdown | extracted core |
+| largest terminal voltage | 3.3 V | 2.51 V | 2.49 V | 2.52 V | stress | extracted core |
+| comparator offset, sigma of 30 samples | 5 mV | 4.93 mV | | | offset | schematic |
+| efficiency at 20 uA (stretch) | 35% | 41.6% | | | efficiency | extracted core |
+| model's wake-up against the transistors' | 15% at tt | 3.4% | | | model | model against extracted core |
 
-Every row of the macro's configuration but one is met in that run: the slow_cold no-load regulation
-run drew no packet in its 9 us, so packets per droop had no figure there. The no-load runs now last
-11 us, and `make check` on a clean clone of commit 2867d20 gave SIGNOFF PASS on both configurations,
-with the same figures to 1 mV. The open items, among them CI's CPU time (the two configurations use
-far more than the 5,500 CPU seconds of ngspice that both macros' 11,000 leave to medboost) and the
-isolation checks that signoff can't make, are in `signoff/pending`, which CI prints. The controller
-passes its testbench and reset test and routes through the kit's OpenROAD flow with positive slack
-at both corners. The drawn pump core measures 19,910 um2, passes the kit's DRC, matches its
-schematic in LVS, and each of its deep n-wells is tied to its stage output. Design failures are in
+Every row is met in that run, with SIGNOFF PASS on both configurations and every planted fault
+caught. Each droop draws one packet at no load and at 10 uA at every corner, and after READY in the
+wake-up runs; at 20 uA and slow_cold, where the pump runs two slots in three, droops draw two. The
+open items, among them CI's time on a 2-core machine once the twin is built, the twin itself, a 50
+uV decision that ends 0.6 ns past its row's bound at the slow_hot crossing, and the isolation checks
+that signoff can't make, are in `signoff/pending`, which CI prints. The controller passes its
+testbench and reset test and routes through the kit's OpenROAD flow with positive slack at both
+corners. The drawn pump core measures 19,910 um2, passes the kit's DRC, matches its schematic in
+LVS, and each of its deep n-wells is tied to its stage output. Design failures are in
 doc/failures.rst and the reviews in doc/design_review.rst.
 
 ![Drawn pump core](doc/pump_core_layout.png)
 
 ![VOUT and READY in the tt wake-up, 10 uA load](doc/wakeup_tt.png)
 
-The wake-up plot is the tt run of the wakeup bench in the same `make check` run (extracted pump core,
-the other analog blocks from their schematics, the controller's registers in Icarus), drawn by
+The wake-up plot is the tt run of `make wakeup` in the same CI run (extracted pump core, the other
+analog blocks from their schematics, the controller's registers in Icarus), drawn by
 scripts/plot_wakeup.py.
 
 ## Running it
@@ -97,13 +97,17 @@ Two commands on a fresh machine with the tools below, from the top of the reposi
     make check     # builds everything, runs the pytest suite, then signoff run on each configuration in signoff/ in turn
 
 Both install the Python packages of requirements.txt first. `make check` is the project's test
-command; CI runs both commands. Runs that are too long for CI are make targets with committed
-results:
+command; CI runs both commands. `make check` runs the configurations one after another, each on
+every core, and scripts/cpu_times.py then prints each bench's CPU seconds of ngspice, each
+configuration's total against its budget (medboost's two at most 14,500, the twin's at most 12,000),
+the runs over 20 CPU minutes, and each bench's wall-time limit against its longest run. A run that
+prints no CPU figure fails. Runs that are too long for CI are make targets with committed results:
 
 | target | what it runs | result |
 |---|---|---|
 | `make sweeps` | whole-macro sweeps of load, supply, temperature and PD pulse length | doc/sweeps.rst |
 | `make crossings` | the block benches at the crossings of the ranges | doc/crossings.rst |
+| `make mismatch_corners` | the mismatch row's 30 samples at slow_cold and fast_hot | doc/mismatch_corners.rst |
 | `make records` | the real-number model over 100 us of load, a PD pulse sweep and 1 ms of load steps | doc/model_*.csv, doc/model_*.png |
 | `make model` | the model bench at tt, whose parameters become model/params | model/params/medboost_params.svh |
 | `make datasheet_plots` | the datasheet's curves from the last `make check` and `make sweeps` | doc/datasheet_*.png |
