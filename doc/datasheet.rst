@@ -252,9 +252,9 @@ Liberty leakage added to the supply figures.
      - 4.33%
      - model (tt); model against wakeup
 
-The row of the CLK edge to the comparator's decision comes from the comparator bench once its edge
-measure was added after that run (``signoff sim signoff/medboost.toml comparator`` at the three
-corners on commit dbc8f11); it is 22.4 and 24.6 ns at the slow_hot crossing (doc/crossings.rst).
+The row of the CLK edge to the comparator's decision comes from the CI run of commit 5743f48, whose
+comparator bench measures it and whose other figures equal those above; it is 22.4 and 24.6 ns at
+the slow_hot crossing (doc/crossings.rst).
 The standby current divides into clock driver 3.56 uA, comparator 4.18 uA, pump input 0.46 uA and
 controller 0.24 uA (its clock gate and gates on transistors, plus 0.0024 uA of Liberty leakage for
 its registers), and the divider draws 0.26 uA from VOUT. In the first packets of a wake-up the

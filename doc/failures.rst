@@ -859,7 +859,10 @@ measures fail. Each block bench now ends with a control section that runs the an
 ngspice process's CPU seconds (scripts/ngspice_cpu.py) and quits with the simulator's status, and
 saves its par() nodes by name, since a run started from a control section keeps only the saved
 vectors. Every printed figure of the divider, comparator, clock, bipolar, noise, pump and offset
-benches was the same before and after at tt.
+benches was the same before and after at tt. Three CI runs of nearly the same tree logged 8,167,
+10,469 and 12,072 CPU seconds for medboost's two configurations (4976b07, 5743f48, and c3b2de3 while
+other simulations shared the cores), so a CPU second here is not a fixed unit, and the budgets keep
+their margin.
 
 Figures before and after one packet per droop
 ---------------------------------------------

@@ -73,13 +73,16 @@ transistors.
 Every row is met in that run, with SIGNOFF PASS on both configurations and every planted fault
 caught. Each droop draws one packet at no load and at 10 uA at every corner, and after READY in the
 wake-up runs; at 20 uA and slow_cold, where the pump runs two slots in three, droops draw two. The
-open items, among them CI's time on a 2-core machine once the twin is built, the twin itself, a 50
-uV decision that ends 0.6 ns past its row's bound at the slow_hot crossing, and the isolation checks
-that signoff can't make, are in `signoff/pending`, which CI prints. The controller passes its
-testbench and reset test and routes through the kit's OpenROAD flow with positive slack at both
-corners. The drawn pump core measures 19,910 um2, passes the kit's DRC, matches its schematic in
-LVS, and each of its deep n-wells is tied to its stage output. Design failures are in
-doc/failures.rst and the reviews in doc/design_review.rst.
+CI run of commit 5743f48, which adds only the rows decision_in_half_period and documents, gave
+SIGNOFF PASS on both configurations with every other figure the same; medboost's two configurations
+took 10,469 CPU seconds of ngspice there, within their budget of 14,500, and the whole run took 26.1
+minutes on this 8-core machine. The open items, among them CI's time on a 2-core machine once the
+twin is built, the twin itself, a 50 uV decision that ends 0.6 ns past its row's bound at the
+slow_hot crossing, and the isolation checks that signoff can't make, are in `signoff/pending`, which
+CI prints. The controller passes its testbench and reset test and routes through the kit's OpenROAD
+flow with positive slack at both corners. The drawn pump core measures 19,910 um2, passes the kit's
+DRC, matches its schematic in LVS, and each of its deep n-wells is tied to its stage output. Design
+failures are in doc/failures.rst and the reviews in doc/design_review.rst.
 
 ![Drawn pump core](doc/pump_core_layout.png)
 
