@@ -58,7 +58,7 @@ Pins
    * - PD
      - input
      - VDD logic
-     - power-down, asserted high, asynchronous
+     - power-down, asserted high, asynchronous; must be high while VDD rises
    * - READY
      - output
      - VDD logic
@@ -107,7 +107,7 @@ Liberty leakage added to the supply figures.
      - slow_cold
      - fast_hot
      - bench
-   * - wake-up time from PD release, 10 uA
+   * - wake-up time from a settled power-down (every pump node at VDD), 10 uA
      - 4 us
      - 0.750 us
      - 1.351 us
@@ -355,6 +355,11 @@ Power-down timing
   divider and releases the pump, so a PD pulse of any length leaves the divider empty. READY falls
   with PD and rises at the first comparator trip after the release. The pump's phases return to
   their reset state in power-down, which can cost one packet while VOUT is being parked.
+  PD is the controller's only reset, so it must be high while VDD rises and until VDD is within
+  its range. Power-up with PD low fails: the controller can start with READY high and the pump
+  held, which leaves VOUT parked at VDD until PD is pulsed. The wake-up time above starts from a
+  settled power-down; a release soon after VDD rises takes longer, since the pump must first
+  charge its inner nodes.
 
 Stopped clock
   With CLK stopped at either level the phases hold their state and no packet is moved, so VOUT

@@ -319,6 +319,12 @@ the capture of en sound. The release came 225.5 to 300 ns after PD fell.
      - low
      - Corrected with the figures of the CI run after the change.
      - signoff/pending
+   * - C3
+     - Power-up with PD low can start READY at 1 before the release, stopping the count: the pump
+       stays held and VOUT at VDD until PD pulses.
+     - high
+     - PD, the only reset, must be high while VDD rises (datasheet).
+     - none
 
 Review of the drawn core
 ------------------------

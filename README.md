@@ -40,7 +40,7 @@ The design rests on four points:
 | VOUT | output | 2.4 V | regulated write wordline supply, 0 to 20 uA |
 | CLK | input | VDD logic | 20 MHz, 50% duty cycle |
 | VREF | input | 0.6 V | reference, decoupled by 2 pF inside the macro |
-| PD | input | VDD logic | power-down, asserted high, asynchronous |
+| PD | input | VDD logic | power-down, asserted high, asynchronous; must be high while VDD rises |
 | READY | output | VDD logic | set at the first comparator trip after release, cleared by PD |
 
 ## Results
@@ -57,7 +57,7 @@ transistors.
 
 | figure | limit | tt | slow_cold | fast_hot | bench | netlist |
 |---|---|---|---|---|---|---|
-| wake-up time, 10 uA | 4 us | 0.750 us | 1.351 us | 0.550 us | wakeup | extracted core |
+| wake-up time from a settled power-down (every pump node at VDD), 10 uA | 4 us | 0.750 us | 1.351 us | 0.550 us | wakeup | extracted core |
 | VOUT 1 us after READY, 10 uA | 2.25 to 2.55 V | 2.391 V | 2.382 V | 2.404 V | wakeup | extracted core |
 | ripple, 10 uA | 200 mV | 86 mV | 55 mV | 114 mV | wakeup | extracted core |
 | packets per droop, 0 and 10 uA and after READY | 1 | 1 | 1 | 1 | regulation, wakeup | extracted core |
