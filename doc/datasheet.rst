@@ -357,9 +357,9 @@ Power-down timing
   their reset state in power-down, which can cost one packet while VOUT is being parked.
   PD is the controller's only reset, so it must be high while VDD rises and until VDD is within
   its range. Power-up with PD low fails: the controller can start with READY high and the pump
-  held, which leaves VOUT parked at VDD until PD is pulsed. The wake-up time above starts from a
-  settled power-down; a release soon after VDD rises takes longer, since the pump must first
-  charge its inner nodes.
+  held, which leaves VOUT parked at VDD until PD is pulsed. A release soon after VDD rises wakes
+  more slowly than the settled power-down of the wake-up row, since the pump must first charge its
+  inner nodes.
 
 Stopped clock
   With CLK stopped at either level the phases hold their state and no packet is moved, so VOUT
